@@ -1,0 +1,97 @@
+snoq_bias start from an en step and from a slow vdd ramp
+.param vdd=3.3
+.param ramp={100u*vdd/3.3}
+.param vpass={min(2.7, vdd-0.01)}
+.options method=gear reltol=1e-4
+
+* en step, supply held
+vsup1 supply1 0 {vdd}
+rsup1 supply1 vdd1 1
+ven1 enin1 0 pwl(0 0 2u 0 2.01u {vdd})
+ren1 enin1 en1 1k
+x1 vdd1 0 en1 nbias1 pbias1 pgood1 snoq_bias
+* estimated fan-out of the chip
+cnb1 nbias1 0 5p
+cpb1 pbias1 vdd1 5p
+* reference current probe, off the supply
+xprobe1 probe1 nbias1 0 0 sg13_hv_nmos w=10u l=2u
+* drain held at the nbias level, as in the diode
+eprobe1 probesup1 0 nbias1 0 1
+vmeter1 probesup1 probe1 0
+
+* vdd ramp, en tied to vdd
+vsup2 supply2 0 pwl(0 0 {ramp} {vdd})
+rsup2 supply2 vdd2 1
+ren2 vdd2 en2 1k
+x2 vdd2 0 en2 nbias2 pbias2 pgood2 snoq_bias
+cnb2 nbias2 0 5p
+cpb2 pbias2 vdd2 5p
+
+* parameters read by the control block
+vpar1 par_vdd 0 {vdd}
+vpar2 par_ramp 0 {ramp*1e6}
+vpar3 par_pass 0 {vpass}
+
+.control
+set num_threads=1
+op
+let val = v(par_vdd)
+set vddv = "$&val"
+let val = v(par_vdd)/2
+set half = "$&val"
+let val = v(par_pass)
+set pass = "$&val"
+let val = v(par_ramp)*1e-6
+set tramp = "$&val"
+let val = v(par_ramp)*1e-6 + 30e-6
+set tstop = "$&val"
+let val = v(par_ramp)*1e-6 + 25e-6
+set tread = "$&val"
+save v(vdd1) v(en1) v(pgood1) v(vdd2) v(pgood2) i(vmeter1) i(vsup1)
+tran 10n $tstop
+let tedge = -1
+let tvdd = -1
+let tpg1 = -1
+let tpg2 = -1
+let ibias = -1
+let isup = 1
+meas tran tedge when v(en1)=$half rise=1
+meas tran tpg1 when v(pgood1)=$half rise=1
+meas tran tvdd when v(vdd2)=$pass rise=1
+meas tran tpg2 when v(pgood2)=$half rise=1
+meas tran ibias find i(vmeter1) at=$tread
+meas tran isup find i(vsup1) at=$tread
+if tedge < 0 or tpg1 < 0 or tvdd < 0 or tpg2 < 0 or ibias < 0 or isup > 0
+  echo "error: a measure failed"
+  quit 1
+end
+* pgood must stay high once it rises
+let pglow1 = -1
+let pglow2 = -1
+let val = tpg1 + 1u
+set after1 = "$&val"
+let val = tpg2 + 1u
+set after2 = "$&val"
+let margin1 = v(pgood1) - 0.9*v(vdd1)
+let margin2 = v(pgood2) - 0.9*v(vdd2)
+meas tran pglow1 min margin1 from=$after1 to=$tstop
+meas tran pglow2 min margin2 from=$after2 to=$tstop
+if pglow1 < 0 or pglow2 < 0
+  echo "error: pgood fell after rising"
+  quit 1
+end
+let start_step = (tpg1 - tedge)*1e6
+* pgood rising before vdd reaches 2.7 V counts as no wait
+let start_ramp = (tpg2 - tvdd)*1e6
+if start_ramp < 0
+  let start_ramp = 0
+end
+let ibias_ua = ibias*1e6
+let idd_ua = -isup*1e6
+echo "start_us = $&start_step"
+echo "start_us = $&start_ramp"
+echo "ibias_ua = $&ibias_ua"
+echo "idd_ua = $&idd_ua"
+quit 0
+.endc
+.end

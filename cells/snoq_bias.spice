@@ -1,0 +1,55 @@
+* snoq_bias
+.subckt snoq_bias vdd vss en nbias pbias pgood release
+* constant-gm core, 2 uA a branch
+xref nbias nbias vss vss sg13_hv_nmos w=10u l=2u ; contract nbias device
+xwide pbias nbias source vss sg13_hv_nmos w=40u l=2u ng=4 ; four units, ratio 4
+xrb source vss vss rppd w=0.5u l=14.75u b=3 ; R_B about 31 kOhm, sets 2.0 uA at tt
+xmirror nbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ; matches pbias device
+xpref pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ; contract pbias device
+* enable
+xenbp enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xenbn enb en vss vss sg13_hv_nmos w=1u l=0.5u
+xoffn nbias enb vss vss sg13_hv_nmos w=2u l=0.5u ; clamps nbias when off
+xoffp pbias en vdd vdd sg13_hv_pmos w=2u l=0.5u ; clamps pbias when off
+* weak reference, about 0.4 uA, independent of the core
+xweakp weak enb vdd vdd sg13_hv_pmos w=0.5u l=100u ; long, few tenths uA
+xweakn weak weak vss vss sg13_hv_nmos w=1u l=4u
+* start-up, kicks while nbias carries less than the weak current
+xstartp start enb vdd vdd sg13_hv_pmos w=0.5u l=100u ; weak pull-up
+xstartn start nbias vss vss sg13_hv_nmos w=10u l=2u ; nbias unit wins once running
+xstartoff start enb vss vss sg13_hv_nmos w=1u l=0.5u
+xkick pbias start nbias vss sg13_hv_nmos w=2u l=1u ; pbias into nbias
+* power good, pbias copy against twice the weak current
+xsensep sense pbias vdd vdd sg13_hv_pmos w=20u l=2u ; 2 uA copy
+xsensen sense weak vss vss sg13_hv_nmos w=2u l=4u ng=2 ; 2 x weak, trips near 40%
+xsenseoff sense enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsinvp senseb sense vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsinvn senseb sense vss vss sg13_hv_nmos w=1u l=0.5u
+* pgood = nor(senseb, start, enb)
+xnorp1 nor1 senseb vdd vdd sg13_hv_pmos w=3u l=0.5u
+xnorp2 nor2 start nor1 vdd sg13_hv_pmos w=3u l=0.5u
+xnorp3 pgood enb nor2 vdd sg13_hv_pmos w=3u l=0.5u
+xnorn1 pgood senseb vss vss sg13_hv_nmos w=1u l=0.5u
+xnorn2 pgood start vss vss sg13_hv_nmos w=1u l=0.5u
+xnorn3 pgood enb vss vss sg13_hv_nmos w=1u l=0.5u
+* release, about 12 us after pgood: a pbias copy into 1.5 pF, restarted while pgood is low.
+* The references charge C1 and C2 through the hold switches and must settle before release.
+xdelayp delay pbias vdd vdd sg13_hv_pmos w=2u l=2u ; 0.2 uA
+xdelayc delay vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
+xpgoodbp pgoodb pgood vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpgoodbn pgoodb pgood vss vss sg13_hv_nmos w=1u l=0.5u
+xdelayreset delay pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
+xwaitp waiting delay vdd vdd sg13_hv_pmos w=1u l=4u ; long, little crowbar current on the slow edge
+xwaitn waiting delay vss vss sg13_hv_nmos w=1u l=4u
+* release = nor(waiting, pgoodb)
+xrelp1 rel1 waiting vdd vdd sg13_hv_pmos w=3u l=0.5u
+xrelp2 release pgoodb rel1 vdd sg13_hv_pmos w=3u l=0.5u
+xreln1 release waiting vss vss sg13_hv_nmos w=1u l=0.5u
+xreln2 release pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
+* wire loads
+xwsource source vss cparasitic c=5f
+xwstart start vss cparasitic c=5f
+xwweak weak vss cparasitic c=5f
+xwsense sense vss cparasitic c=5f
+xwdelay delay vss cparasitic c=5f
+.ends
