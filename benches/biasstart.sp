@@ -9,7 +9,7 @@ vsup1 supply1 0 {vdd}
 rsup1 supply1 vdd1 1
 ven1 enin1 0 pwl(0 0 2u 0 2.01u {vdd})
 ren1 enin1 en1 1k
-x1 vdd1 0 en1 nbias1 pbias1 pgood1 snoq_bias
+x1 vdd1 0 en1 nbias1 pbias1 pgood1 release1 snoq_bias
 * estimated fan-out of the chip
 cnb1 nbias1 0 5p
 cpb1 pbias1 vdd1 5p
@@ -23,7 +23,7 @@ vmeter1 probesup1 probe1 0
 vsup2 supply2 0 pwl(0 0 {ramp} {vdd})
 rsup2 supply2 vdd2 1
 ren2 vdd2 en2 1k
-x2 vdd2 0 en2 nbias2 pbias2 pgood2 snoq_bias
+x2 vdd2 0 en2 nbias2 pbias2 pgood2 release2 snoq_bias
 cnb2 nbias2 0 5p
 cpb2 pbias2 vdd2 5p
 
@@ -47,7 +47,7 @@ let val = v(par_ramp)*1e-6 + 30e-6
 set tstop = "$&val"
 let val = v(par_ramp)*1e-6 + 25e-6
 set tread = "$&val"
-save v(vdd1) v(en1) v(pgood1) v(vdd2) v(pgood2) i(vmeter1) i(vsup1)
+save v(vdd1) v(en1) v(pgood1) v(release1) v(vdd2) v(pgood2) v(release2) i(vmeter1) i(vsup1)
 tran 10n $tstop
 let tedge = -1
 let tvdd = -1
@@ -55,13 +55,17 @@ let tpg1 = -1
 let tpg2 = -1
 let ibias = -1
 let isup = 1
+let trel1 = -1
+let trel2 = -1
 meas tran tedge when v(en1)=$half rise=1
 meas tran tpg1 when v(pgood1)=$half rise=1
 meas tran tvdd when v(vdd2)=$pass rise=1
 meas tran tpg2 when v(pgood2)=$half rise=1
 meas tran ibias find i(vmeter1) at=$tread
 meas tran isup find i(vsup1) at=$tread
-if tedge < 0 or tpg1 < 0 or tvdd < 0 or tpg2 < 0 or ibias < 0 or isup > 0
+meas tran trel1 when v(release1)=$half rise=1
+meas tran trel2 when v(release2)=$half rise=1
+if tedge < 0 or tpg1 < 0 or tvdd < 0 or tpg2 < 0 or ibias < 0 or isup > 0 or trel1 < 0 or trel2 < 0
   echo "error: a measure failed"
   quit 1
 end
@@ -86,10 +90,15 @@ let start_ramp = (tpg2 - tvdd)*1e6
 if start_ramp < 0
   let start_ramp = 0
 end
+* release should follow pgood after the settling delay
+let release_step = (trel1 - tpg1)*1e6
+let release_ramp = (trel2 - tpg2)*1e6
 let ibias_ua = ibias*1e6
 let idd_ua = -isup*1e6
 echo "start_us = $&start_step"
 echo "start_us = $&start_ramp"
+echo "release_delay_us = $&release_step"
+echo "release_delay_us = $&release_ramp"
 echo "ibias_ua = $&ibias_ua"
 echo "idd_ua = $&idd_ua"
 quit 0

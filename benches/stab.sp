@@ -2,7 +2,7 @@ snoq_opamp loop gain in each of its four uses
 .param vdd=3.3
 vsup supply 0 {vdd}
 rsup supply vdd 1
-xbias vdd 0 vdd nbias pbias pgood snoq_bias
+xbias vdd 0 vdd nbias pbias pgood release snoq_bias
 vcm vcm 0 1.4
 vhost host 0 1.2
 rhost host vref 10k
@@ -81,11 +81,20 @@ xr2lp chain vcm vss rppd w=1u l=77.58u
 xr2bp chain vcm vss rppd w=1u l=77.58u
 .ends
 
+* the operating point can settle with the broken loops at a rail without these
+.nodeset v(refin)=1.2 v(reffb)=1.2 v(refkick)=1.48 v(refvcm)=1.4 v(folin)=1.4 v(folout)=1.4
+.nodeset v(outin)=1.4 v(outfb)=1.4 v(outdrive)=1.4 v(inin)=1.4 v(infol)=1.4 v(indrive)=1.4
+
 .control
 set num_threads=1
 op
 let nb = v(nbias)
 echo "nbias at op $&nb"
+let dcerror = abs(v(reffb)-1.2) + abs(v(folout)-1.4) + abs(v(outdrive)-1.4) + abs(v(infol)-1.4)
+if dcerror > 0.1
+  echo "error: a loop settled away from its level"
+  quit 1
+end
 foreach loop ref fol out in
   alter v$loop ac = 1
   ac dec 50 1k 1g

@@ -34,7 +34,8 @@ xnorn2 pgood start vss vss sg13_hv_nmos w=1u l=0.5u
 xnorn3 pgood enb vss vss sg13_hv_nmos w=1u l=0.5u
 * release, about 12 us after pgood: a pbias copy into 1.5 pF, restarted while pgood is low.
 * The references charge C1 and C2 through the hold switches and must settle before release.
-xdelayp delay pbias vdd vdd sg13_hv_pmos w=2u l=2u ; 0.2 uA
+xdelaygate charge pgoodb vdd vdd sg13_hv_pmos w=2u l=0.5u ; no charge before pgood, also on a slow ramp
+xdelayp delay pbias charge vdd sg13_hv_pmos w=2u l=2u ; 0.2 uA
 xdelayc delay vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
 xpgoodbp pgoodb pgood vdd vdd sg13_hv_pmos w=1u l=0.5u
 xpgoodbn pgoodb pgood vss vss sg13_hv_nmos w=1u l=0.5u
@@ -46,10 +47,13 @@ xrelp1 rel1 waiting vdd vdd sg13_hv_pmos w=3u l=0.5u
 xrelp2 release pgoodb rel1 vdd sg13_hv_pmos w=3u l=0.5u
 xreln1 release waiting vss vss sg13_hv_nmos w=1u l=0.5u
 xreln2 release pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
+* bias line decoupling, also slows the start-up edge that every mirror sees at once
+xcnbias nbias vss cap_cmim w=25.8u l=25.8u ; 1 pF
+xcpbias vdd pbias cap_cmim w=25.8u l=25.8u ; 1 pF
 * wire loads
 xwsource source vss cparasitic c=5f
 xwstart start vss cparasitic c=5f
 xwweak weak vss cparasitic c=5f
-xwsense sense vss cparasitic c=5f
+xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, a slower pgood edge; ngspice stalled on the fast one
 xwdelay delay vss cparasitic c=5f
 .ends

@@ -23,18 +23,27 @@ Filter released before the references settled
    snoq_bias now gives a separate release about 12 us after pgood, and the filter and the amplitude loop
    wait for it. pgood itself still marks the beta multiplier's current.
 
-Timestep too small at release
-   With ``method=gear reltol=1e-4`` the transient stopped at the release edge. ``reltol=1e-3`` passes and
-   halves the run time.
+Timestep too small at release and at enable
+   With ``method=gear reltol=1e-4`` the transient stopped at the release edge, and with ``reltol=1e-3`` at
+   the enable edge at code 5 and 15 ("trouble with node vdd"). A 10 pF supply decoupling capacitor in the top
+   level and ``vntol=1e-5 abstol=1e-11`` pass at every code tried and at both extreme corners.
 
 fo at code 0 off target
    With the plan's 15 pF and 7.5 pF the first circuit ran at 289 kHz and with 12.2 pF and 6.1 pF at 348 kHz.
    The unit transconductors' input capacitance on bp and lp and the va lag move fo, so the capacitor unit was
    chosen from these two runs.
 
-Code segments of the damping too small
+Code segments of the damping too small, then too large
    With the damping fixed at vctl, the settled vctl was 0.99 V at code 0 and 1.10 V at code 15, so the
-   segments covered about three quarters of the va lag. They were widened by 1.28.
+   segments covered about three quarters of the va lag. Widened by 1.66, code 15 needed less damping than
+   the segments alone gave and the oscillation died. The segments share the damping pair's tail, so their
+   effect is not additive, and their widths were set from whole-circuit runs at codes 0, 5, 10 and 15.
+
+Amplitude ran away at code 15
+   At code 15 va carries about 270 mV at the held amplitude. An overshoot of the envelope clipped va, and the
+   undegenerated damping pair lost gm as the swing grew, so the amplitude rose to 317 mV and the oscillation
+   later collapsed. 50 kOhm of rppd in each source of the damping pair halves that compression where Gd is
+   10 uS; with it the loop recovers from a 190 mV excursion.
 
 Amplitude loop slower and less damped than designed
    The loop was designed for 20 uS/V of damping slope. The damping pair compresses to 0.79 of its small-signal
