@@ -35,6 +35,13 @@ vpar3 par_pass 0 {vpass}
 .control
 set num_threads=1
 op
+* junction areas come from the kit's pre-layout formulas; zero would mean none are simulated
+let junction_um2 = @n.x1.xref.nsg13_hv_nmos[as]*1e12
+if junction_um2 le 0
+  echo "error: the reference device has no junction area"
+  quit 1
+end
+echo "junction_area_um2 = $&junction_um2"
 let val = v(par_vdd)
 set vddv = "$&val"
 let val = v(par_vdd)/2

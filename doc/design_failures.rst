@@ -25,8 +25,12 @@ Filter released before the references settled
 
 Timestep too small at release and at enable
    With ``method=gear reltol=1e-4`` the transient stopped at the release edge, and with ``reltol=1e-3`` at
-   the enable edge at code 5 and 15 ("trouble with node vdd"). A 10 pF supply decoupling capacitor in the top
-   level and ``vntol=1e-5 abstol=1e-11`` pass at every code tried and at both extreme corners.
+   the enable edge in about one run in five ("trouble with node vdd"), with no option set that passed every
+   run. Two edges caused it. The off-state node in each op-amp (live) was pulled down by long devices whose
+   gates sat on pbias, so the falling pbias coupled it 0.2 V below vss. Those gates now sit on vdd. The pgood
+   comparator node in snoq_bias switched at 0.12 V/ns with 5 fF on it and now carries 0.2 pF. A 10 pF supply
+   decoupling capacitor in the top level and 1 pF on each bias line soften the same start. With these, runs
+   at codes 0 to 15 at tt and codes 8 and 15 at both extreme corners passed the start.
 
 fo at code 0 off target
    With the plan's 15 pF and 7.5 pF the first circuit ran at 289 kHz and with 12.2 pF and 6.1 pF at 348 kHz.
@@ -96,6 +100,19 @@ Chains mismatched by 0.67 degree
    The tap switches loaded the string nodes. Smaller first-level switches and a 20 kOhm string give 0.16
    degree at 697 kHz.
 
+Op-amp drew 770 uA with the bias off
+   With the tail off, the output PMOS gate of each op-amp floated near 2 V, so the buffers in snoq_ref drove
+   into the off clamps on vkick and vcm and each output chain drove into vcm. A pull-up on that gate, enabled
+   by a node that is low only while pbias sits at vdd, brings the off current to 15 nA at tt.
+
+Slow supply ramp skipped the release delay
+   On a slow ramp the delay capacitor charged before pgood, so release came with pgood at ff_hot. The
+   capacitor's current source is now switched on by pgood.
+
+Stability bench settled with its broken loops at a rail
+   The follower loops sat at vdd at ss_cold and read a loop gain of 1e-5. Each loop node has a nodeset, and
+   the bench checks every loop's DC level before the AC run.
+
 Measurement traps
 -----------------
 
@@ -104,3 +121,8 @@ Measurement traps
 - A failed ``meas`` keeps its old value, so every measure is checked against a sentinel before printing.
 - ``deriv()`` on a DC sweep crashed ngspice (ft_polyfit); finite differences are taken from sweep points.
 - ``gt`` is an operator name in ngspice and cannot name a vector.
+
+Drift bench ran past its time
+   At -40 C each whole-circuit run takes about twelve times the CPU of a run at 27 C for the same number of
+   timepoints, so the serial trim search and extremes did not finish in 30 minutes. The four extremes now
+   run side by side, and the bench has 60 minutes. Why the cold runs converge so slowly is not known yet.

@@ -26,7 +26,7 @@ def plot_fo(spec_folder, output):
     for corner in CORNERS:
         codes, values = [], []
         for code in range(16):
-            log = spec_folder / "osc" / f"{corner}_code_{code}" / "run.log"
+            log = spec_folder / "osc" / f"{corner}_code_{code}" / "post.log"
             if log.exists():
                 codes.append(code)
                 values.append(figure_from_log(log, "fo_khz"))

@@ -46,7 +46,45 @@ loads.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, in the sign-off run `signoff run signoff/snoq.toml` made by
+`.ci/run` on a clean clone (tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V and -40 C with worst-case passives,
+ff_hot is ff, 3.6 V and 125 C with best-case passives). CI prints the current figures every time.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| fo_code0 | 304 to 336 kHz | 320.4 kHz | osc, tt, code 0 | met |
+| fo_code15 | 662 to 732 kHz | 665.4 kHz | osc, tt, code 15 | met |
+| span | at least 1.8 | 2.069 (tt), 2.084 (ss_cold) | span | not measured at ff_hot |
+| startup | at most 100 us | 9.4 to 96.2 us | osc, codes 0 and 15 | not measured at ff_hot code 0 |
+| quadrature | 88 to 92 deg | 90.07 to 90.70 deg | osc, codes 0 and 15 | not measured at ff_hot code 0 |
+| quadrature_mismatch | 88 to 92 deg | 89.96 to 91.05 deg | osc, tt, 16 samples, codes 0 and 15 | met |
+| thd | at most 1.5% | 0.19 to 1.13% | osc, codes 0 and 15 | not measured at ff_hot code 0 |
+| thd_stretch | at most 0.5% | 0.19% (code 0), 0.76% (code 15) | osc, tt | missed (stretch) |
+| amplitude | 170 to 230 mV | 77.5 to 299 mV | osc, every code | missed at 33 of 92 values |
+| amplitude_mismatch | 170 to 230 mV | 18.0 to 391 mV | osc, tt, 16 samples, codes 0 and 15 | missed |
+| supply_current | at most 500 uA | 238.5 to 299.0 uA | osc, tt, every code | met |
+| stability | at least 45 deg | 46.5 deg (vcm follower, ff_hot) | stab | met |
+| agc_stability | at most 20% | 188% (tt, code 0), 222% (ss_cold, code 0) | agcstep | missed |
+| bias_startup | at most 10 us | 0 to 2.28 us | biasstart | met |
+| trim | at most 5% | 0.55% (ss_cold), 3.21% (ff_hot) | drift | not measured at tt |
+| drift | at most 5% | 3.96% (ss_cold), 3.99% (ff_hot) | drift | not measured at tt |
+| model_agreement | at most 3% | | | the model is not built yet |
+
+Every row that is not met stands in `signoff/pending` with its reason. The main open problems are the
+amplitude at high codes (the code segments of the damping do not track the va lag, so vctl runs out of range),
+the amplitude spread under mismatch (the replica offset acts directly on the reference), the vcm kick of the
+vref step, and ngspice stopping with "timestep too small" at the enable edge in two ff_hot osc runs and one drift run. The failure notes are in
+`doc/design_failures.rst` and the review table in `doc/design_review.rst`.
+
+The start at code 15 (review run `make review-start`, tt, schematic):
+
+![start at code 15](doc/start.png)
+
+fo against code at the three corners (osc runs of the sign-off run, schematic):
+
+![fo against code](doc/fo_code.png)
+
+The CI run took CI_TIME on this machine's 8 cores.
 
 ## Tools and commands
 
