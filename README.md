@@ -84,7 +84,7 @@ fo against code at the three corners (osc runs of the sign-off run, schematic):
 
 ![fo against code](doc/fo_code.png)
 
-The CI run took CI_TIME on this machine's 8 cores.
+The last `.ci/run` on a clean clone with an empty HOME took 2096 s (35 minutes) on this machine's 8 cores and ended SIGNOFF OPEN.
 
 ## Tools and commands
 
