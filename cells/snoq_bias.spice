@@ -50,10 +50,10 @@ xreln2 release pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
 * bias line decoupling, also slows the start-up edge that every mirror sees at once
 xcnbias nbias vss cap_cmim w=25.8u l=25.8u ; 1 pF
 xcpbias vdd pbias cap_cmim w=25.8u l=25.8u ; 1 pF
-xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, a slower pgood edge; ngspice stalled on the fast one
 * wire loads
 xwsource source vss cparasitic c=5f
 xwstart start vss cparasitic c=5f
 xwweak weak vss cparasitic c=5f
+xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, a slower pgood edge; ngspice stalled on the fast one
 xwdelay delay vss cparasitic c=5f
 .ends
