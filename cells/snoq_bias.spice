@@ -12,10 +12,15 @@ xenbn enb en vss vss sg13_hv_nmos w=1u l=0.5u
 xoffn nbias enb vss vss sg13_hv_nmos w=2u l=0.5u ; clamps nbias when off
 xoffp pbias en vdd vdd sg13_hv_pmos w=2u l=0.5u ; clamps pbias when off
 * weak reference, about 0.4 uA, independent of the core
-xweakp weak enb vdd vdd sg13_hv_pmos w=0.5u l=100u ; long, few tenths uA
+* The long pull-ups keep their gates static and switch at the drain. Gated at the
+* gate, their channel charge was dumped into weak and start at the enable edge and
+* drove them 1.7 V and 0.5 V below vss, which stopped ngspice.
+xweakp weaklong vss vdd vdd sg13_hv_pmos w=0.5u l=100u ; long, few tenths uA
+xweaks weak enb weaklong vdd sg13_hv_pmos w=1u l=0.5u
 xweakn weak weak vss vss sg13_hv_nmos w=1u l=4u
 * start-up, kicks while nbias carries less than the weak current
-xstartp start enb vdd vdd sg13_hv_pmos w=0.5u l=100u ; weak pull-up
+xstartp startlong vss vdd vdd sg13_hv_pmos w=0.5u l=100u ; weak pull-up
+xstarts start enb startlong vdd sg13_hv_pmos w=1u l=0.5u
 xstartn start nbias vss vss sg13_hv_nmos w=10u l=2u ; nbias unit wins once running
 xstartoff start enb vss vss sg13_hv_nmos w=1u l=0.5u
 xkick pbias start nbias vss sg13_hv_nmos w=2u l=1u ; pbias into nbias
@@ -54,6 +59,8 @@ xcpbias vdd pbias cap_cmim w=25.8u l=25.8u ; 1 pF
 xwsource source vss cparasitic c=5f
 xwstart start vss cparasitic c=5f
 xwweak weak vss cparasitic c=5f
-xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, a slower pgood edge; ngspice stalled on the fast one
+xwweaklong weaklong vss cparasitic c=5f
+xwstartlong startlong vss cparasitic c=5f
+xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, slower pgood edge
 xwdelay delay vss cparasitic c=5f
 .ends

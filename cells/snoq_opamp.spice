@@ -12,8 +12,7 @@ xsink out nbias vss vss sg13_hv_nmos w=90u l=2u ng=9 ; nine nbias units, 12 uA e
 * off state, driver gate pulled up while pbias sits at vdd. The pbias copy
 * outruns the long pull-down only when the bias runs, so live is high then.
 xlivep live pbias vdd vdd sg13_hv_pmos w=20u l=2u ; 2 uA, one pbias unit
-xliven1 live vdd lower vss sg13_hv_nmos w=0.5u l=100u ; long, well under the 2 uA copy; gate on vdd, not pbias, so the falling pbias cannot couple live below vss
-xliven2 lower vdd vss vss sg13_hv_nmos w=0.5u l=100u
+xliven live vdd vss vss sg13_hv_nmos w=0.5u l=100u ; long, well under the 2 uA copy; gate on vdd, not pbias, so the falling pbias cannot couple live below vss
 xhold x2 live vdd vdd sg13_hv_pmos w=0.5u l=8u ; weak, beats leakage only; a strong one made a sharp edge at start-up
 * Miller compensation
 xcc x2 cz cap_cmim w=8u l=8u ; 96 fF, loop crossover 5 MHz at gain 6.23
