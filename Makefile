@@ -1,12 +1,16 @@
-# SNOQ: benches, tests and sign-off
+# SNOQ: benches, layout, tests and sign-off
 
 PYTHON ?= python3
 CONFIG := signoff/snoq.toml
+FILTER := signoff/snoq_filter.toml
 REVIEW := review/snoq_review.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: deps typical test pytest signoff pending review review-detector review-kamp review-codechange review-start plots clean
+CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_cold_high ff_hot_low ss_best_passives ff_worst_passives
+
+.PHONY: deps typical layout rules plots test pytest signoff pending review review-start crossings extracted clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,32 +19,46 @@ deps:
 typical: deps
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --at code=0,15
 
+layout: deps
+	$(MAKE) -C layout layout PYTHON=$(PYTHON)
+
+rules: deps
+	$(MAKE) -C layout rules PYTHON=$(PYTHON)
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(FILTER)
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest rules signoff
 
 pending:
 	@cat signoff/pending
 
-# review runs, recorded in the design review
-review: review-detector review-kamp review-codechange review-start
-
-review-detector: deps
-	for corner in tt ss_cold ff_hot; do signoff sim $(REVIEW) detector --corner $$corner --samples 0; done
-
-review-kamp: deps
-	for corner in tt ss_cold ff_hot; do signoff sim $(REVIEW) kamp --corner $$corner --samples 0; done
-
-review-codechange: deps
-	signoff sim $(REVIEW) codechange --corner tt --samples 0
+# block benches of the design review at the three corners
+review: deps
+	for corner in $(CORNERS); do \
+		signoff sim $(REVIEW) detector lag excess damp outbuf stab --corner $$corner --samples 0 -j 1 \
+			--out build/review/$$corner || exit 1; \
+	done
 
 review-start: deps
-	signoff sim $(REVIEW) start --corner tt --samples 0 --at code=15
-	$(PYTHON) doc/plots.py start build/signoff/snoq_review.sim.start/spec/start/tt_code_15/start.txt doc/start.png
+	signoff sim $(REVIEW) start --corner tt --samples 0 --at code=15 --out build/review/start
+	$(PYTHON) doc/plots.py start build/review/start/spec/start/tt_code_15.0/start.txt doc/start.png
+
+# the crossings that the ranges allow, once, outside CI
+crossings: deps layout
+	for corner in $(CROSSINGS); do \
+		signoff sim $(REVIEW) osc --corner $$corner --samples 0 --at code=0,15 --out build/crossings/osc_$$corner || exit 1; \
+		signoff sim $(REVIEW) biasstart detector lag damp outbuf stab --corner $$corner --samples 0 \
+			--out build/crossings/blocks_$$corner || exit 1; \
+	done
+
+# osc with the drawn filter extracted, outside CI
+extracted: deps layout
+	signoff sim review/snoq_extracted.toml osc --corner tt --samples 0 --at code=0,15 --out build/extracted/osc_tt
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,6 @@ import os
 import pathlib
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import measure
 
@@ -16,6 +15,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 STOP_US = 45
 EXTREMES = [(-40.0, 2.7), (-40.0, 3.6), (125.0, 2.7), (125.0, 3.6)]
+MIN_AMPLITUDE_V = 0.1
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -48,6 +48,8 @@ def write_spiceinit(folder):
 def simulate(folder, header, netlist, code, temp, vdd):
     name = f"drift_code{code}_{temp:g}C_{vdd:g}V"
     wave = folder / f"{name}.txt"
+    # The run starts from uic like osc. From an operating point of the unpowered circuit at -40 C the
+    # sparse solver kept a pivot order whose fill-in made each factorisation sixty times slower.
     deck = "\n".join([
         f"* SNOQ drift run, code {code}, {temp:g} C, {vdd:g} V",
         header,
@@ -61,7 +63,7 @@ def simulate(folder, header, netlist, code, temp, vdd):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames=false",
-        f"tran 10n {STOP_US}u 0 10n",
+        f"tran 10n {STOP_US}u 0 10n uic",
         f"wrdata {wave.name} v(out_lp)",
         ".endc",
         ".end",
@@ -73,7 +75,12 @@ def simulate(folder, header, netlist, code, temp, vdd):
     if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
         raise RunError(f"{name}: ngspice failed, see {name}.log")
     time, columns = measure.read_columns(str(wave), ["out_lp"])
-    fo = measure.frequency(time, columns["out_lp"], 8) / 1e3
+    lp = columns["out_lp"]
+    start, end = measure.cycle_window(time, lp, 8)
+    # An output chain held off still crosses its middle on noise, which once read as 902 kHz.
+    if abs(measure.harmonic(time, lp, start, end, 1, 8)) < MIN_AMPLITUDE_V:
+        raise RunError(f"{name}: out_lp does not oscillate")
+    fo = 8 / (end - start) / 1e3
     print(f"fo_run_khz = {fo:.6g}", file=sys.stderr)
     return fo
 
@@ -105,9 +112,7 @@ def main():
         code = neighbour
     trimmed = measured[code]
 
-    # the extremes run side by side, one ngspice each; a cold run takes ten times the CPU of a warm one
-    with ThreadPoolExecutor(len(EXTREMES)) as pool:
-        extremes = list(pool.map(lambda point: run(code, *point), EXTREMES))
+    extremes = [run(code, *point) for point in EXTREMES]
     drift = max(abs(fo - trimmed) / trimmed for fo in extremes)
     print(f"trim_code = {code}")
     print(f"fo_trimmed_khz = {trimmed:.6g}")

@@ -9,6 +9,7 @@ import numpy as np
 
 HARMONICS = 9
 SETTLE_BAND = 0.10
+STILL_SPAN = 20e-6
 
 
 class MeasureError(Exception):
@@ -124,8 +125,16 @@ def first_edge(time, signal, level):
     return edges[0]
 
 
+def envelope_change_pct(ends, values, final, span=STILL_SPAN):
+    """Largest change of the envelope over the last `span` seconds, in percent of final."""
+    recent = values[ends >= ends[-1] - span]
+    if len(recent) < 4:
+        raise MeasureError("too few periods in the last 20 us")
+    return 100 * (recent.max() - recent.min()) / final
+
+
 def osc_figures(path, cycles=8):
-    time, wave = read_columns(path, ["out_lp", "out_bp", "en", "idd"])
+    time, wave = read_columns(path, ["out_lp", "out_bp", "en", "idd", "vctl"])
     lp, bp = wave["out_lp"], wave["out_bp"]
     start, end = cycle_window(time, lp, cycles)
     fo = cycles / (end - start)
@@ -138,6 +147,9 @@ def osc_figures(path, cycles=8):
     enable = first_edge(time, wave["en"], 0.5 * wave["en"].max())
     ends, values = envelope(time, lp, 1 / fo, enable)
     final = np.mean(values[-cycles:])
+    bp_ends, bp_values = envelope(time, bp, 1 / fo, enable)
+    changes = [envelope_change_pct(ends, values, final),
+               envelope_change_pct(bp_ends, bp_values, np.mean(bp_values[-cycles:]))]
     return {
         "fo_khz": fo / 1e3,
         "amp_mv": [amp_lp * 1e3, amp_bp * 1e3],
@@ -145,6 +157,8 @@ def osc_figures(path, cycles=8):
         "thd_pct": thd_pct(time, lp, start, end, cycles),
         "settle_us": (settle_time(ends, values, final) - enable) * 1e6,
         "idd_ua": abs(idd) * 1e6,
+        "envelope_change_pct": changes,
+        "vctl_v": float(np.mean(wave["vctl"][window])),
     }
 
 

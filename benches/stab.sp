@@ -1,134 +1,219 @@
-snoq_opamp loop gain in each of its four uses
-.param vdd=3.3
+snoq loop gain of every feedback amplifier, each from cells/ and broken in the bench
+.include $ROOT/cells/snoq_outbuf.spice
 vsup supply 0 {vdd}
 rsup supply vdd 1
-xbias vdd 0 vdd nbias pbias pgood release snoq_bias
-vcm vcm 0 1.4
+ven ensource 0 {vdd}
+ren ensource en 1k
+* release low holds the vcm filter, high releases it
+vrelease releasesource 0 0
+rrelease releasesource release 1k
 vhost host 0 1.2
 rhost host vref 10k
+xbias vdd 0 en nbias pbias pgood biasrelease snoq_bias
 
-* Each loop is broken by 1 kH and driven through 1 F from its own source, one source at a time.
+* The cells of snoq_ref, connected as in snoq_ref.spice. The loops meet through the vcm
+* loads, so each is broken by 1 GH and driven through 1 F from its own source only while
+* it is measured, and closed by 1 pH the rest of the time.
+xbuffer vdd 0 en vref refbreak vpk nbias snoq_buffer
+xstring vdd 0 en vpk kicktap vcmref feedback vcm presettap snoq_string
+lbreakref feedback refbreak 1p
+cbreakref refbreak refinject 1e-18
+vinjectref refinject 0 dc 0 ac 0
 
-* reference buffer, the network of snoq_ref
-xref vdd 0 vref refin refkick nbias pbias snoq_opamp
-xrkick refkick refpk 0 rppd w=0.5u l=30.93u b=0
-xrpk refpk refcmref 0 rppd w=0.5u l=26.9u b=1
-xrcm refcmref reffb 0 rppd w=0.5u l=30u b=7
-xrhigh reffb refpre 0 rppd w=0.5u l=30u b=11
-xrlow refpre 0 0 rppd w=0.5u l=30u b=35
-xrleadkick refkick refcmref cap_cmim w=23.1u l=23.1u
-xrleadcm refcmref reffb cap_cmim w=18.3u l=18.3u
-xrwfb reffb 0 cparasitic c=10f
-xrwpre refpre 0 cparasitic c=10f
-* the vcm follower on the tap, closed, and the replica gates on vcmref and vpk
-xrfollow vdd 0 refcmref refvcm refvcm nbias pbias snoq_opamp
-crvcm refvcm 0 2p
-xrvcmload vdd 0 refvcm vcm snoq_vcmload
-xrwcmref refcmref 0 cparasitic c=20f
-xrwpk refpk 0 cparasitic c=20f
-xrwkick refkick 0 cparasitic c=20f
-lref reffb refin 1k
-cref refin refinj 1
-vref refinj 0 dc 0 ac 0
+xkickbuffer vdd 0 en kicktap kickbreak vkick nbias snoq_buffer
+lbreakkick vkick kickbreak 1p
+cbreakkick kickbreak kickinject 1e-18
+vinjectkick kickinject 0 dc 0 ac 0
 
-* vcm follower, its load is the vcm net of the whole circuit
-xfol vdd 0 vcm folin folout nbias pbias snoq_opamp
-cfol folout 0 2p
-xfolload vdd 0 folout vcm snoq_vcmload
-lfol folout folin 1k
-cfolin folin folinj 1
-vfol folinj 0 dc 0 ac 0
+xpresetbuffer vdd 0 en presettap presetbreak vpreset nbias snoq_buffer
+lbreakpreset vpreset presetbreak 1p
+cbreakpreset presetbreak presetinject 1e-18
+vinjectpreset presetinject 0 dc 0 ac 0
 
-* output amplifier of snoq_outbuf, its network and the electrode
-xout vdd 0 vcm outin outdrive nbias pbias snoq_opamp
-xor1 outdrive outfb 0 rppd w=1u l=406.9u
-xor2 outfb vcm 0 rppd w=1u l=77.58u
-xocc outdrive outfb cap_cmim w=14.1u l=14.1u
-xoiso outdrive outpad 0 rppd w=4u l=15.3u
-xowdrive outdrive 0 cparasitic c=10f
-xowfb outfb 0 cparasitic c=5f
-cpad outpad 0 2p
-relec outpad outelec 100
-celec outelec 0 10p
+xfilterbuffer vdd 0 en vcmref filterbreak filterin nbias snoq_buffer
+xfilter vdd 0 en release filterin filtered vcm snoq_vcmfilter
+lbreakfilter filterin filterbreak 1p
+cbreakfilter filterbreak filterinject 1e-18
+vinjectfilter filterinject 0 dc 0 ac 0
+
+xfollow vdd 0 filtered followbreak vcm nbias pbias snoq_follower
+lbreakfollow vcm followbreak 1p
+cbreakfollow followbreak followinject 1e-18
+vinjectfollow followinject 0 dc 0 ac 0
+
+* The rest of the circuit as load. The oscillator is broken at va and at the chain inputs,
+* which sit on a quiet source at the filter level. The K amplifier is not here: with it the
+* operating point fails at ss, 2.7 V (gmin and source stepping, then a transient op). Its 21
+* gates on vcm measured 0.63 to 0.92 pF from 1 to 30 MHz at tt and ss_cold, and this 1 pF
+* moved every margin here as the cell itself did at tt, within 1.4 degrees.
+vsignal signal 0 1.4
+ckamp vcm 0 1p
+* Filter and AGC stay held. Released without the oscillator, the filter's integrators
+* leave an operating point that Newton misses at ss_cold, and the AGC runs into a rail.
+* Held, they load vcm, vkick and vpreset more than the running circuit does.
+xfilt vdd 0 signal lp bp vcm vkick 0 nbias pbias snoq_filter
+xatten bp bpa vcm 0 snoq_atten
+xagc vdd 0 en 0 out_bp vpk vcmref vcm vpreset nbias pbias vctl snoq_agc
+xdamp vdd 0 bp vcm vctl vpreset nbias pbias snoq_damp
+xoutlp vdd 0 signal vdd vdd vdd vdd vcm nbias pbias out_lp snoq_outbuf
+xoutbp vdd 0 signal 0 0 0 0 vcm nbias pbias out_bp snoq_outbuf
+* electrodes
+cpadlp out_lp 0 2p
+relp out_lp elp 100
+celp elp 0 10p
+cpadbp out_bp 0 2p
+rebp out_bp ebp 100
+cebp ebp 0 10p
+cmutual out_lp out_bp 0.5p
+
+.nodeset v(refbreak)=1.2 v(feedback)=1.2 v(vpk)=1.527 v(kicktap)=1.47 v(vkick)=1.47
+.nodeset v(presettap)=1.175 v(vpreset)=1.175 v(filterin)=1.4 v(filtered)=1.4 v(vcm)=1.4
+
+
+* output chain at code 0: the output amplifier and the input follower, on a quiet vcm
+vcmchain vcmchain 0 1.4
+* Each loop is broken at the inverting gate by 1 kH and driven through 1 F from its own source.
+
+* output amplifier, the tap at vcmchain, the electrode on its output
+xamp vdd 0 vcmchain ampin ampdrive nbias pbias snoq_outamp
+xampfeedback 0 ampdrive ampfeedback vcmchain amppad snoq_outfeedback
+campad amppad 0 2p
+rampelectrode amppad ampelectrode 100
+campelectrode ampelectrode 0 10p
 * coupling to the other output, taken to ground
-cmutual outpad 0 0.5p
-lout outfb outin 1k
-cout outin outinj 1
-vout outinj 0 dc 0 ac 0
+campmutual amppad 0 0.5p
+lamp ampfeedback ampin 1k
+campin ampin ampinject 1
+vamp ampinject 0 dc 0 ac 0
 
-* input follower of snoq_outbuf, with the tap string and the closed output amplifier behind it
-xin vdd 0 vcm inin infol nbias pbias snoq_opamp
-xinsel vdd 0 infol vcm 0 0 0 0 intap snoq_tapsel
-xinwfol infol 0 cparasitic c=10f
-xinamp vdd 0 intap infb indrive nbias pbias snoq_opamp
-xinr1 indrive infb 0 rppd w=1u l=406.9u
-xinr2 infb vcm 0 rppd w=1u l=77.58u
-xincc indrive infb cap_cmim w=14.1u l=14.1u
-xiniso indrive inpad 0 rppd w=4u l=15.3u
-cinpad inpad 0 2p
-rinelec inpad inelec 100
-cinelec inelec 0 10p
-lin infol inin 1k
-cin inin ininj 1
-vin ininj 0 dc 0 ac 0
+* input follower with the tap string and the closed output amplifier behind it
+xfol vdd 0 vcmchain folin folout nbias pbias snoq_opamp
+xfolsel vdd 0 folout vcmchain 0 0 0 0 foltap snoq_tapsel
+xfolwire folout 0 cparasitic c=10f ; the follower wire of snoq_outbuf
+xfolamp vdd 0 foltap folfeedback foldrive nbias pbias snoq_outamp
+xfolfeedback 0 foldrive folfeedback vcmchain folpad snoq_outfeedback
+cfolpad folpad 0 2p
+rfolelectrode folpad folelectrode 100
+cfolelectrode folelectrode 0 10p
+cfolmutual folpad 0 0.5p
+lfol folout folin 1k
+cfolin folin folinject 1
+vfol folinject 0 dc 0 ac 0
 
-* The resistive part of the vcm load, both output chains: the two tap strings to the
-* followers and the two gain resistors to the feedback taps, all near vcm in the loop.
-.subckt snoq_vcmload vdd vss vcm chain
-xsellp vdd vss chain vcm vss vss vss vss taplp snoq_tapsel
-xselbp vdd vss chain vcm vss vss vss vss tapbp snoq_tapsel
-xr2lp chain vcm vss rppd w=1u l=77.58u
-xr2bp chain vcm vss rppd w=1u l=77.58u
-.ends
+.nodeset v(ampin)=1.4 v(ampfeedback)=1.4 v(ampdrive)=1.4 v(folin)=1.4 v(folout)=1.4 v(foldrive)=1.4
 
-* the operating point can settle with the broken loops at a rail without these
-.nodeset v(refin)=1.2 v(reffb)=1.2 v(refkick)=1.48 v(refvcm)=1.4 v(folin)=1.4 v(folout)=1.4
-.nodeset v(outin)=1.4 v(outfb)=1.4 v(outdrive)=1.4 v(inin)=1.4 v(infol)=1.4 v(indrive)=1.4
+
+* amplitude integrator on its detector, on a quiet vcm
+vcmagc vcmagc 0 1.4
+vcmrefagc vcmrefagc 0 1.4
+vpkagc vpkagc 0 1.5273
+* detector and replica on their sum node, the detector fed the replica's level so they balance
+xdetector vdd 0 vpkagc vcmagc vpkagc vcmrefagc nbias pbias integsum integsum snoq_agc_detector
+xloop 0 integout integsum integzero vctl snoq_loopfilter
+* The integrator has no DC feedback; 100 MOhm sets the operating point and sits at 9 Hz.
+rdc integout integsum 100meg
+xintegrator vdd 0 vcmagc integin integout pbias snoq_integrator
+lintegrator integsum integin 1k
+cintegrator integin integinject 1
+vintegrator integinject 0 dc 0 ac 0
+.nodeset v(integout)=1.2 v(integsum)=1.4 v(integin)=1.4
 
 .control
 set num_threads=1
+set returns = ( feedback vkick vpreset filterin vcm )
+set states = ( held released )
+let failed = 0
+foreach released 0 1
+  if $released = 1
+    alter vrelease dc = $supplyvoltage
+  end
+  op
+  let supplyvalue = v(supply)
+  set supplyvoltage = "$&supplyvalue"
+  let stateindex = $released + 1
+  set state = $states[$&stateindex]
+  let dcerror = abs(v(feedback)-1.2) + abs(v(vkick)-1.47) + abs(v(vpreset)-1.175) + abs(v(filterin)-1.4) + abs(v(vcm)-1.4)
+  if dcerror > 0.1
+    echo "error: a loop settled away from its level, $state"
+    quit 1
+  end
+  set index = 1
+  foreach loop ref kick preset filter follow
+    alter lbreak$loop = 1g
+    alter cbreak$loop = 1
+    alter vinject$loop ac = 1
+    ac dec 50 1 1g
+    alter vinject$loop ac = 0
+    alter lbreak$loop = 1p
+    alter cbreak$loop = 1e-18
+    let t = -v($returns[$index])/v({$loop}break)
+    let nextindex = $index + 1
+    set index = "$&nextindex"
+    let m = mag(t)
+    let ph = 180/pi*cph(t)
+    let fc = -1
+    let g0 = 0
+    let ph0 = 1000
+    let phc = 1000
+    let phlow = -1000
+    let mlate = 1000
+    meas ac g0 find m at=1
+    meas ac ph0 find ph at=1
+    meas ac fc when m=1 fall=1
+    if fc > 0
+      meas ac phc find ph at=$&fc
+      meas ac phlow min ph from=1 to=$&fc
+      let after = fc*1.05
+      meas ac mlate max m from=$&after to=1g
+    end
+    * a phase that reaches -180 below the crossover is conditional stability, not margin
+    if g0 < 1 or fc < 0 or phc > 0 or phlow <= -180 or mlate >= 1 or abs(ph0) > 10
+      echo "error: $loop loop, $state, crossover not measured, not single or conditional"
+      let failed = 1
+    else
+      let pm = 180 + phc
+      let fcm = fc/1e6
+      echo "$loop loop, $state"
+      echo "crossover_mhz = $&fcm"
+      echo "pm_deg = $&pm"
+    end
+  end
+end
+* output chain and integrator, always broken
 op
-let nb = v(nbias)
-echo "nbias at op $&nb"
-let dcerror = abs(v(reffb)-1.2) + abs(v(folout)-1.4) + abs(v(outdrive)-1.4) + abs(v(infol)-1.4)
+let dcerror = abs(v(ampdrive)-1.4) + abs(v(folout)-1.4) + abs(v(foldrive)-1.4) + abs(v(integsum)-1.4)
 if dcerror > 0.1
-  echo "error: a loop settled away from its level"
+  echo "error: a chain or integrator loop settled away from its level"
   quit 1
 end
-foreach loop ref fol out in
+set returns = ( ampfeedback folout integsum )
+set inputs = ( ampin folin integin )
+set index = 1
+foreach loop amp fol integrator
   alter v$loop ac = 1
-  ac dec 50 1k 1g
+  ac dec 50 10 1g
   alter v$loop ac = 0
-end
-* ac1 reference buffer, ac2 vcm follower, ac3 output amplifier, ac4 input follower
-let failed = 0
-let tref = -ac1.v(reffb)/ac1.v(refin)
-let tfol = -ac2.v(folout)/ac2.v(folin)
-let tout = -ac3.v(outfb)/ac3.v(outin)
-let tin = -ac4.v(infol)/ac4.v(inin)
-setplot ac4
-foreach loop tref tfol tout tin
-  let m = mag($loop)
-  let ph = 180/pi*cph($loop)
+  let t = -v($returns[$index])/v($inputs[$index])
+  let nextindex = $index + 1
+  set index = "$&nextindex"
+  let m = mag(t)
+  let ph = 180/pi*cph(t)
   let fc = -1
-  let g0 = 0
-  let ph0 = 1000
   let phc = 1000
   let mlate = 1000
-  meas ac g0 find m at=1k
-  meas ac ph0 find ph at=1k
   meas ac fc when m=1 fall=1
   if fc > 0
     meas ac phc find ph at=$&fc
     let after = fc*1.05
     meas ac mlate max m from=$&after to=1g
   end
-  if g0 < 1 or fc < 0 or phc > 360 or mlate >= 1 or abs(ph0) > 10
-    echo "error: $loop crossover not measured or not single"
+  if fc < 0 or phc > 0 or mlate >= 1
+    echo "error: $loop loop crossover not measured or not single"
     let failed = 1
   else
     let pm = 180 + phc
     let fcm = fc/1e6
+    echo "$loop loop"
     echo "crossover_mhz = $&fcm"
     echo "pm_deg = $&pm"
   end

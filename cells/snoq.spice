@@ -2,7 +2,7 @@
 .subckt snoq vdd vss en code0 code1 code2 code3 vref out_lp out_bp
 
 Xbias vdd vss en nbias pbias pgood release snoq_bias
-Xref vdd vss en vref nbias pbias vcm vcmref vpk vkick vpreset snoq_ref
+Xref vdd vss en release vref nbias pbias vcm vcmref vpk vkick vpreset snoq_ref
 
 * shadow oscillator core
 Xfilter vdd vss va lp bp vcm vkick release nbias pbias snoq_filter
@@ -10,12 +10,15 @@ Xkamp vdd vss lp bpa va vcm code0 code1 code2 code3 nbias pbias snoq_kamp
 Xatten bp bpa vcm vss snoq_atten
 
 * amplitude loop
-Xagc vdd vss en release bp vpk vcmref vcm vpreset nbias pbias vctl snoq_agc
-Xdamp vdd vss bp vcm vctl code0 code1 code2 code3 nbias snoq_damp
+Xagc vdd vss en release out_bp vpk vcmref vcm vpreset nbias pbias vctl snoq_agc
+Xdamp vdd vss bp vcm vctl vpreset nbias pbias snoq_damp
 
 * output chains; the bandpass chain is the same cell at code 0
 Xoutlp vdd vss lp code0 code1 code2 code3 vcm nbias pbias out_lp snoq_outbuf
 Xoutbp vdd vss bp vss vss vss vss vcm nbias pbias out_bp snoq_outbuf
+
+* stand-in wiring of the filter
+Xfilterwires vss va lp bp snoq_filterwires
 
 * supply decoupling, 10 pF of MIM
 Xdecap vdd vss cap_cmim w=81.6u l=81.6u

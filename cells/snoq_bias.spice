@@ -24,6 +24,10 @@ xstarts start enb startlong vdd sg13_hv_pmos w=1u l=0.5u
 xstartn start nbias vss vss sg13_hv_nmos w=10u l=2u ; nbias unit wins once running
 xstartoff start enb vss vss sg13_hv_nmos w=1u l=0.5u
 xkick pbias start nbias vss sg13_hv_nmos w=2u l=1u ; pbias into nbias
+* The pull-up's channel charge is shared with this capacitor at enable, so start steps
+* to about 1 V and then ramps; without it start jumped to 2.7 V and the kick drove
+* nbias to 0.83 V and the circuit's supply to 3 mA.
+xcstart start vss cap_cmim w=12.9u l=12.9u ; 0.25 pF
 * power good, pbias copy against twice the weak current
 xsensep sense pbias vdd vdd sg13_hv_pmos w=20u l=2u ; 2 uA copy
 xsensen sense weak vss vss sg13_hv_nmos w=2u l=4u ng=2 ; 2 x weak, trips near 40%
@@ -39,8 +43,10 @@ xnorn2 pgood start vss vss sg13_hv_nmos w=1u l=0.5u
 xnorn3 pgood enb vss vss sg13_hv_nmos w=1u l=0.5u
 * release, about 12 us after pgood: a pbias copy into 1.5 pF, restarted while pgood is low.
 * The references charge C1 and C2 through the hold switches and must settle before release.
-xdelaygate charge pgoodb vdd vdd sg13_hv_pmos w=2u l=0.5u ; no charge before pgood, also on a slow ramp
-xdelayp delay pbias charge vdd sg13_hv_pmos w=2u l=2u ; 0.2 uA
+* The source is switched at its drain. Switched at its source, the 5 fF source node
+* jumped 2 V at pgood and stopped ngspice at ss_cold, code 0.
+xdelayp charge pbias vdd vdd sg13_hv_pmos w=2u l=2u ; 0.2 uA
+xdelaygate delay pgoodb charge vdd sg13_hv_pmos w=2u l=0.5u ; no charge before pgood, also on a slow ramp
 xdelayc delay vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
 xpgoodbp pgoodb pgood vdd vdd sg13_hv_pmos w=1u l=0.5u
 xpgoodbn pgoodb pgood vss vss sg13_hv_nmos w=1u l=0.5u
@@ -63,4 +69,14 @@ xwweaklong weaklong vss cparasitic c=5f
 xwstartlong startlong vss cparasitic c=5f
 xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, slower pgood edge
 xwdelay delay vss cparasitic c=5f
+xwenb enb vss cparasitic c=5f
+xwsenseb senseb vss cparasitic c=5f
+xwnor1 nor1 vss cparasitic c=5f
+xwnor2 nor2 vss cparasitic c=5f
+xwpgood pgood vss cparasitic c=5f
+xwpgoodb pgoodb vss cparasitic c=5f
+xwcharge charge vss cparasitic c=5f
+xwwaiting waiting vss cparasitic c=5f
+xwrel1 rel1 vss cparasitic c=5f
+xwrelease release vss cparasitic c=5f
 .ends

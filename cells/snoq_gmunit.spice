@@ -1,16 +1,14 @@
-.subckt snoq_gmunit vdd vss inp inn out nbias on
+.subckt snoq_gmunit vdd vss inp inn out nbias on source1 source2
 * input pair
-XN1 g3 inp s1 vss sg13_hv_nmos w=7u l=3u ng=2 ; 3u for DIBL, 7u for va cap
-XN2 out inn s2 vss sg13_hv_nmos w=7u l=3u ng=2 ; matches XN1, out near 6 fF
+XN1 g3 inp source1 vss sg13_hv_nmos w=7u l=3u ng=2 ; 3u for DIBL, 7u for va cap
+XN2 out inn source2 vss sg13_hv_nmos w=7u l=3u ng=2 ; matches XN1, out near 6 fF
 
 * degeneration, two thirds of 1/gm_unit
-XR1 s1 s2 vss rppd w=0.5u l=504u ; 5 uS unit
-XC1 s1 vss cparasitic c=5f
-XC2 s2 vss cparasitic c=5f
+XR1 source1 source2 vss rppd w=0.5u l=504u ; 5 uS unit
 
 * tails and enable
-XT1 s1 nbias t vss sg13_hv_nmos w=10u l=2u ; 2 uA, nbias copy
-XT2 s2 nbias t vss sg13_hv_nmos w=10u l=2u ; 2 uA, nbias copy
+XT1 source1 nbias t vss sg13_hv_nmos w=10u l=2u ; 2 uA, nbias copy
+XT2 source2 nbias t vss sg13_hv_nmos w=10u l=2u ; 2 uA, nbias copy
 XS1 t on vss vss sg13_hv_nmos w=20u l=0.5u ; enable, 1 mV drop
 
 * self-biased cascode mirror

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while bringing up the first transistor circuit, with its cause and fix. Figures are from
+Each failure met while bringing up the transistor circuit, with its cause and fix. Figures are from
 the schematic at tt unless a corner is named.
 
 Whole circuit
@@ -25,12 +25,34 @@ Filter released before the references settled
 
 Timestep too small at release and at enable
    With ``method=gear reltol=1e-4`` the transient stopped at the release edge, and with ``reltol=1e-3`` at
-   the enable edge in about one run in five ("trouble with node vdd"), with no option set that passed every
-   run. Two edges caused it. The off-state node in each op-amp (live) was pulled down by long devices whose
-   gates sat on pbias, so the falling pbias coupled it 0.2 V below vss. Those gates now sit on vdd. The pgood
-   comparator node in snoq_bias switched at 0.12 V/ns with 5 fF on it and now carries 0.2 pF. A 10 pF supply
-   decoupling capacitor in the top level and 1 pF on each bias line soften the same start. With these, runs
-   at codes 0 to 15 at tt and codes 8 and 15 at both extreme corners passed the start.
+   the enable edge in about one run in five ("trouble with node vdd"). The off-state node in each op-amp
+   (live) was pulled down by long devices whose gates sat on pbias, so the falling pbias coupled it 0.2 V
+   below vss. Those gates now sit on vdd. The pgood comparator node carries 0.2 pF.
+
+Enable edge stopped ngspice, and element order decided it
+   ngspice stopped at the enable edge at ff_hot, code 0 ("timestep too small, trouble with node vdd",
+   2.12 us), and also at tt, code 15, when the run started from an operating point. Moving an element of
+   snoq_bias, a different rshunt or reltol, or a 1 mOhm supply resistor each made it pass, so the order
+   only moved a knife edge. Saving every node through the edge showed the cause: the long pull-ups of
+   snoq_bias (0.5u/100u) were switched at their gates by enb. When their channels formed, the quasi-static
+   model returned part of the channel charge through the drain, which drove weak to 1.7 V and start to
+   0.5 V below vss, forward-biasing drain junctions that the kit's OSDI models solve without limiting. The
+   long devices now keep their gates at vss and are switched at the drain by short devices, and the series
+   pair of long devices in the op-amp off detector became one device with its source on vss. A probe of 96
+   runs (tt, ss_cold and ff_hot, codes 0 and 15, the netlists in their own order, reversed and shuffled six
+   ways, each from uic and from an operating point, first 4 us) stopped 5 times in 72 before and never
+   after.
+
+Bias kick drew 3 mA after the hazard fix
+   With the drain-side switch the pull-up's channel charge jumped start to 2.7 V at enable, the kick drove
+   nbias to 0.83 V and the circuit drew 3 mA for 100 ns. 0.25 pF on start shares that charge, so start
+   steps to about 1 V and ramps; the supply peaks at 130 uA and pgood comes 1.2 to 3.9 us after enable.
+
+Cold drift runs took twelve times the CPU
+   The drift decks started from an operating point, osc from uic. At -40 C the operating point of the
+   unpowered circuit gave the sparse solver a pivot order with heavy fill-in, so every later factorisation
+   took sixty times as long (708 s of factor time against 11 s, with the same iterations and timepoints).
+   The drift decks now start from uic; the same cold run takes 47 s.
 
 fo at code 0 off target
    With the plan's 15 pF and 7.5 pF the first circuit ran at 289 kHz and with 12.2 pF and 6.1 pF at 348 kHz.
@@ -53,6 +75,101 @@ Amplitude loop slower and less damped than designed
    The loop was designed for 20 uS/V of damping slope. The damping pair compresses to 0.79 of its small-signal
    gm at 70 mV, and the measured slope was about 10 uS/V, so the envelope rang at about 6 kHz with 40%
    swings. The series resistor of the integrator was doubled and its capacitor halved.
+
+Lead sized on the va node alone fell short at code 15
+   The lead across the gm1 and gmb degeneration was first sized from the kamp bench with the filter's
+   gm3 inputs on va (0.16 pF, residual lag -1.3 ns at tt). In the whole circuit code 15 still needed
+   about 1 uS more damping than code 0, because gm3's own mirror lag acts on (1 + K) lp and grows with the
+   code too. 0.19 pF covers both: the AC bench of the core at ff_hot gives a net conductance of 0.38 uS at
+   code 0 and 0.08 uS at code 15 with the damping at its preset. With the stand-in wire load of the drawn
+   va bus the lead became 0.25 pF.
+
+Lead tracks R C, the va pole does not
+   The va time constant is 28 to 30 ns at all three corners, because va is loaded by MOS capacitance,
+   while the lead follows the rppd and MIM corners (21 to 32 ns with 0.14 pF). The residual lag at code 15
+   therefore moves from -6 ns at ss_cold to +4 ns at ff_hot. The lead is centred between the two.
+
+Damping range saturated above the preset
+   The first V-to-I and pair (2u/4u, 300 kOhm) gave 2.2 to 3.7 uS over vctl = vpreset -0.5 V to +0.5 V,
+   with the upper half nearly flat. The pair now runs in weak inversion (40u/2u) with 200 kOhm, and 1 uA is
+   taken off the V-to-I output so the preset sits at a third of the tail range: 0 to 6.1 uS, 4.3 uS at the
+   preset, 5 uS/V at tt.
+
+Operating points of the core benches failed
+   The kit's OSDI devices get no gmin, and the sources and tails of the kamp units switched off float, so
+   gmin and source stepping failed and the transient operating point landed on wrong states. The AC
+   benches of the core carry rshunt=1e12 on every node.
+
+Amplitude loop settled with a long tail
+   With the zero at 0.3 of a 15 kHz crossover, a 3% overshoot after release decayed with the zero's 35 us,
+   and the envelope moved by more than 1% over 20 us until about 100 us after enable. The loop now crosses
+   over at 20 kHz (zero 26 us).
+
+Release delay stopped ngspice at pgood
+   ss_cold, code 0 still stopped at 3.575 us ("timestep too small, trouble with node vdd") after the
+   enable-edge fix, in the sign-off run and in a run that saved every node. The stop fell on the pgood
+   edge. The release delay's 0.2 uA source was switched at its source, so when pgood rose its 5 fF source
+   node jumped from 0.64 V to the supply. 100 fF on that node, 50 fF on pgood or pgoodb, 5 ns steps, trap
+   integration or a 1 mOhm supply each let the same run pass, so the edge was again a knife edge for the
+   solver. The source now sits on vdd and the switch at its drain, which feeds the 1.5 pF delay capacitor.
+   The run that stopped, and 30 starts over seven corners, codes 0 and 15 and 8 mismatch samples (first
+   7 us), now complete.
+
+Op-amps held off at -40 C and 3.6 V
+   At the crossing ss, 3.6 V, -40 C neither output oscillated. The off detector of snoq_opamp and
+   snoq_outamp (one pbias unit against a 0.5u/100u pull-down with its gate on vdd) sat at 1.05 V, because
+   at that supply and temperature the pull-down's 2.2 uA beat the 1.55 uA pbias copy. Both chains stayed
+   held off, the detector read no amplitude and vctl ran to zero. tt at -40 C and 3.6 V failed the same way,
+   and ff at 27 C and 3.3 V came within 0.3 V of it. Two pbias units against a 0.5u/200u pull-down keep 2.2
+   times the pull-down's current at every corner, and 0.4 pF on live keeps its rising edge at 10 V/us. The
+   vcm follower, whose pull-down was already a 200 um pair, also got the second pbias unit.
+
+Extracted filter slows every run
+   The extracted filter has 197 MOS, 288 rppd segments and 2784 capacitors. osc at tt, code 15 took 3.0 s
+   of CPU per simulated microsecond with it against 1.3 s with the schematic, so every bench with it would
+   take CI past its 60 minutes. The benches keep the schematic with stand-in wire loads, and the extracted
+   cell is run outside CI (see the README).
+
+Nets coupled in the drawn filter
+   The first drawing ran the nbias bus beside va, which gave 27 fF between them, so the va swing coupled
+   into the bias line of every gm unit. The buses now run in the order va, vcm, lp, bp, nbias, with the
+   quiet vcm between va and the rest.
+
+Starts stopped with 20 ns steps
+   With the maximum step at 20 ns, 12 to 16 of 56 starts stopped with "timestep too small" in the first
+   microseconds after enable. The benches keep 10 ns.
+
+Delayed integrator release
+   Letting the integrator go 2 us after release, so that the kick settled first, shortened the tail of the
+   envelope by little and was removed.
+
+Amplitude step overshoot, three attempts
+   The agc_stability row steps vref by 10% and allows 20% of overshoot.
+
+   1. In the first circuit VCM followed vref through the string, so the step moved VCM by 140 mV and
+      kicked C1 and C2: 188% at tt, code 0.
+   2. VCM behind a second-order filter of two 12.5 us sections kept the resonator still, but a review run
+      read 186% at tt, code 0 and 239% at ss_cold. The damping preset, the V-to-I reference, came from the
+      string and jumped 117 mV with vref, while the Miller integrator carried vctl along with the slow VCM.
+      The damping stepped by about 0.6 uS.
+   3. The preset tap now hangs on the filtered VCM (47/56), so the reference and vctl move together and
+      differ only by the 16% of the VCM ramp that the tap ratio leaves. tt reads 4.5% at code 0 and 9.1% at
+      code 15, ss_cold 24.8% at code 0 and 13.7% at code 15. At ss_cold, code 0 the envelope is still
+      rising when the step comes at 60 us (183 mV at 40 us, 196 mV at 60 us), because the preset sits about
+      0.4 uS above the settled damping there and the loop's slow tail has not ended. The row stays pending
+      at ss_cold.
+
+Amplitude spread under mismatch, two attempts
+   The amplitude_mismatch row holds both outputs to 170 to 230 mV in the 16-sample mismatch run.
+
+   1. The first circuit's replica saw 44.6 mV of DC, so its offset set the amplitude: 18 to 391 mV.
+   2. The detector now reads out_bp against vcm, with its replica at 2/pi of 200 mV run on both signs.
+      The detector bench alone gives 1.55 mV sigma over 30 samples, but the whole circuit still spreads
+      to 165.8 mV (tt, code 15, sample 10). A review of that run found 8.1 to 8.7 mV sigma on out_bp,
+      5.2 to 5.6 mV referred to the replica. Two sources lie outside the detector's budget. The DC of
+      out_bp spreads 50 mV sigma, which puts the crest near 300 mV, past the detector's 250 mV linear range.
+      The degenerated snoq_buffer has about 11 mV of input offset. The two replica cells only average their
+      offsets (1/sqrt 2). The row stays pending.
 
 Blocks
 ------
@@ -109,6 +226,22 @@ Slow supply ramp skipped the release delay
    On a slow ramp the delay capacitor charged before pgood, so release came with pgood at ff_hot. The
    capacitor's current source is now switched on by pgood.
 
+Output stage distortion from a short sink
+   A short sink in snoq_outamp, copied from the translinear stack, matched its source better, but its
+   output conductance on the swinging gate doubled H2. The sink is a long nbias unit.
+
+Output slewed at enable
+   With a separate nbias detector holding gn, gn was let go 200 ns before gp and the output slewed. Both
+   holds now follow the op-amp's live node.
+
+vcm filter capacitor raised the vcm impedance
+   The follower's input pair pulls its own input through its gate capacitance. With 5 pF on the last
+   filter section the vcm impedance rose 8%. 10 pF keeps it.
+
+vcm follower rang with the vcm capacitance
+   The follower's output looks inductive, and with the capacitance on vcm it had 18 degrees of margin after
+   release. 2 kOhm and 20 pF across vcm are the smallest damper that keeps both states above 50 degrees.
+
 Stability bench settled with its broken loops at a rail
    The follower loops sat at vdd at ss_cold and read a loop gain of 1e-5. Each loop node has a nodeset, and
    the bench checks every loop's DC level before the AC run.
@@ -123,6 +256,6 @@ Measurement traps
 - ``gt`` is an operator name in ngspice and cannot name a vector.
 
 Drift bench ran past its time
-   At -40 C each whole-circuit run takes about twelve times the CPU of a run at 27 C for the same number of
-   timepoints, so the serial trim search and extremes did not finish in 30 minutes. The four extremes now
-   run side by side, and the bench has 60 minutes. Why the cold runs converge so slowly is not known yet.
+   At -40 C each whole-circuit run took about twelve times the CPU of a run at 27 C, so the serial trim
+   search did not finish in 30 minutes, and the four extremes were run side by side in one folder. The
+   cause is in "Cold drift runs took twelve times the CPU" above; the bench now runs one ngspice at a time.

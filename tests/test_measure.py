@@ -34,7 +34,8 @@ def write_osc(path, case):
     bp = VCM + grow * case["amp_bp_mv"] * 1e-3 * np.cos(phase + math.radians(case["lead_deg"]))
     en = np.where(time > ENABLE_S, 3.3, 0.0)
     idd = np.full_like(time, -case["idd_ua"] * 1e-6)
-    np.savetxt(path, np.column_stack([time, lp, bp, en, idd]))
+    vctl = np.full_like(time, case["vctl_v"])
+    np.savetxt(path, np.column_stack([time, lp, bp, en, idd, vctl]))
 
 
 @pytest.mark.parametrize("case", osc_cases(), ids=lambda case: case["name"])
@@ -55,6 +56,13 @@ def test_osc_known_answers(tmp_path, case):
     assert figures["thd_pct"] == pytest.approx(case["hd3_pct"], rel=0.05)
     assert figures["idd_ua"] == pytest.approx(case["idd_ua"], rel=5e-3)
     assert figures["settle_us"] == pytest.approx(case["tau_us"] * math.log(10), abs=1.5 * period_us)
+    assert figures["vctl_v"] == pytest.approx(case["vctl_v"], abs=1e-6)
+
+    # the envelope still grows by exp(-t/tau) over the last 20 us, of both outputs alike
+    span_s = 20e-6
+    rise = math.exp(-(STOP_S - ENABLE_S - span_s) / (case["tau_us"] * 1e-6)) * (1 - math.exp(-span_s / (case["tau_us"] * 1e-6)))
+    for change in figures["envelope_change_pct"]:
+        assert change == pytest.approx(100 * rise / growth, abs=0.05 + 0.2 * 100 * rise)
 
 
 def test_amplitudes_keep_their_order(tmp_path):
@@ -108,7 +116,7 @@ def test_flat_output_fails(tmp_path):
     flat = np.full_like(time, VCM) + 1e-5 * np.sin(2 * math.pi * 320e3 * time)
     en = np.where(time > ENABLE_S, 3.3, 0.0)
     path = tmp_path / "osc.txt"
-    np.savetxt(path, np.column_stack([time, flat, flat, en, -3e-4 + 0 * time]))
+    np.savetxt(path, np.column_stack([time, flat, flat, en, -3e-4 + 0 * time, 1.0 + 0 * time]))
     with pytest.raises(measure.MeasureError):
         measure.osc_figures(str(path))
 
@@ -117,7 +125,7 @@ def test_nan_fails(tmp_path):
     path = tmp_path / "osc.txt"
     write_osc(path, osc_cases()[0])
     lines = path.read_text().splitlines()
-    lines[500] = " ".join(["nan"] * 5)
+    lines[500] = " ".join(["nan"] * 6)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.osc_figures(str(path))
@@ -158,6 +166,26 @@ def test_runaway_amplitude_reads_the_run_length(tmp_path):
     bp = VCM + 0.2 * grow * np.sin(2 * math.pi * 320e3 * time)
     en = np.where(time > ENABLE_S, 3.3, 0.0)
     path = tmp_path / "osc.txt"
-    np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time]))
+    np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time, 1.0 + 0 * time]))
     figures = measure.osc_figures(str(path))
     assert figures["settle_us"] == pytest.approx((STOP_S - ENABLE_S) * 1e6, abs=2 * 1e3 / 320)
+    # over the last 20 us the envelope grew by 1 - exp(-2) of its last value, more than its mean
+    for change in figures["envelope_change_pct"]:
+        assert change > 100 * (1 - math.exp(-2))
+
+
+def test_envelope_change_picks_the_worse_output(tmp_path):
+    time = np.arange(0, STOP_S, STEP_S)
+    w = 2 * math.pi * 320e3 * time
+    en = np.where(time > ENABLE_S, 3.3, 0.0)
+    # a 2% ripple of the envelope at 40 kHz on one output only, in both orders
+    ripple = 1 + 0.01 * np.sin(2 * math.pi * 40e3 * time)
+    for rippled in (0, 1):
+        amplitudes = [0.2 * ripple if k == rippled else 0.2 + 0 * time for k in (0, 1)]
+        lp = VCM + amplitudes[0] * np.cos(w)
+        bp = VCM + amplitudes[1] * np.sin(w)
+        path = tmp_path / "osc.txt"
+        np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time, 1.0 + 0 * time]))
+        changes = measure.osc_figures(str(path))["envelope_change_pct"]
+        assert changes[rippled] == pytest.approx(2.0, abs=0.3)
+        assert changes[1 - rippled] < 0.05

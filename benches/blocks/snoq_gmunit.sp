@@ -14,11 +14,11 @@ Bp inp 0 V = v(vcm) + v(vd)/2
 Bn inn 0 V = v(vcm) - v(vd)/2
 Vout out 0 {vcm}
 Vsup sup 0 {vdd}
-XDUT sup 0 inp inn out nbias on snoq_gmunit
+XDUT sup 0 inp inn out nbias on dut_source1 dut_source2 snoq_gmunit
 * second copy for the input capacitance of inp
 Vi2 inp2 0 {vcm}
 Vo2 out2 0 {vcm}
-XIN vdd 0 inp2 vcm out2 nbias on snoq_gmunit
+XIN vdd 0 inp2 vcm out2 nbias on in_source1 in_source2 snoq_gmunit
 
 .options method=gear reltol=1e-4
 .control

@@ -10,6 +10,7 @@ lead_deg = 90.0
 hd3_pct = 1.0
 tau_us = 10.0
 idd_ua = 300.0
+vctl_v = 1.0
 
 [[case]]
 name = "bandpass lagging"
@@ -20,6 +21,7 @@ lead_deg = -90.0
 hd3_pct = 0.3
 tau_us = 5.0
 idd_ua = 420.0
+vctl_v = 0.8
 
 [[case]]
 name = "lowpass larger"
@@ -30,3 +32,4 @@ lead_deg = 88.5
 hd3_pct = 2.0
 tau_us = 20.0
 idd_ua = 350.0
+vctl_v = 1.3

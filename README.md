@@ -6,31 +6,42 @@ electrodes with 200 mV-peak sines 90 degrees apart, from 320 kHz at code 0 to ab
 through an external VDTA of gain K = (2 + code)/2, so fo = sqrt(1 + K) w0, and the bandpass feedback enters
 through its own fixed transconductor, so the condition of oscillation does not move with the code.
 
-Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim in `cells/`. Nothing is
-drawn yet, so every figure below comes from the schematic, with the kit's junction areas and estimated wire
-loads.
+Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim in `cells/`. The filter cell
+snoq_filter is drawn in Magic from the kit's device generators (`layout/`) and passes DRC and LVS in its own
+sign-off. The sign-off benches still simulate the filter's schematic with stand-in wire loads, because the
+extracted cell takes 2.3 times the CPU of a run. osc with the extracted filter was run outside CI (below). The
+other blocks are schematics with the kit's junction areas and estimated wire loads.
+
+![snoq_filter layout](doc/layout.png)
 
 ## Block diagram
 
 ```
                  vref                                   en
                   |                                      |
-             snoq_ref -- vcm, vcmref, vpk,          snoq_bias -- nbias, pbias,
-                         vkick, vpreset                          pgood, release
+             snoq_ref -- vcm (filtered), vcmref,    snoq_bias -- nbias, pbias,
+                         vpk, vkick, vpreset                     pgood, release
                                                       code3..0
                                                          |
         +---------------------- snoq_kamp <-- lp, bpa ---+
-        |  va = (-gm1 lp + gmb bpa)/gm2                  |
+        |  va = (-gm1 lp + gmb bpa)/gm2, lead on gm1 and gmb
         v                                                |
-   snoq_filter: gm3 (va - lp) -> bp, gm4 bp -> lp    snoq_atten: bpa = 0.6 bp
+   snoq_filter: gm3 (va - lp) -> bp, gm4 bp -> lp    snoq_atten: bpa = 0.7 bp
    C1 on bp, C2 on lp                                    ^
         |  lp                 |  bp ---------------------+
-        |                     +--> snoq_agc -- vctl --> snoq_damp (on bp, code segments)
-        v                     v
-   snoq_outbuf (code)    snoq_outbuf (code 0)
+        |                     +--> snoq_damp <-- vctl -- snoq_agc <-- out_bp
+        v                     v                                          |
+   snoq_outbuf (code)    snoq_outbuf (code 0) -----------------------------+
         |                     |
       out_lp                out_bp
 ```
+
+The amplitude loop reads the delivered out_bp with a full-wave current-mode detector against a DC replica
+at 2/pi of 200 mV, integrates the difference and sets the tail of a degenerated damping pair on bp through a
+linear V-to-I. The va lag that grows with K is cancelled at its source by an MIM across the degeneration of
+every gm1 and gmb unit. VCM follows vref only through a second-order rppd-MIM filter that is shorted until
+release, and the damping preset is a tap of the filtered VCM, so a vref step moves the amplitude target at once
+and the operating points slowly.
 
 ## Pins
 
@@ -38,53 +49,67 @@ loads.
 |---|---|---|
 | vdd | supply | 2.7 V to 3.6 V |
 | vss | ground | |
-| en | input | high runs; low powers down and holds the amplitude loop in reset |
+| en | input | high runs, low powers down and holds the amplitude loop in reset |
 | code3 to code0 | input | static frequency code, vdd logic levels |
-| vref | input | 1.2 V from the host bandgap; sets VCM and the amplitude |
+| vref | input | 1.2 V from the host bandgap, sets the amplitude at once and VCM slowly |
 | out_lp | output | lowpass (cosine) electrode drive, 200 mV peak around VCM |
 | out_bp | output | bandpass (sine) electrode drive, leads out_lp by 90 degrees |
 
 ## Results
 
-The figures below come from the schematic, in the sign-off run `signoff run signoff/snoq.toml` made by
-`.ci/run` on a clean clone (tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V and -40 C with worst-case passives,
-ff_hot is ff, 3.6 V and 125 C with best-case passives). CI prints the current figures every time.
+The figures below come from the sign-off run of `make test` on this tree (`signoff run signoff/snoq.toml`),
+all from the schematic with the filter's stand-in wire loads. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V and
+-40 C with worst-case passives, ff_hot is ff, 3.6 V and 125 C with best-case passives. The run ends SIGNOFF
+OPEN, and everything it did not meet stands in `signoff/pending`, which CI prints. The filter cell's own
+sign-off (`signoff run signoff/snoq_filter.toml`) ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0
+row and the layout fault caught.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| fo_code0 | 304 to 336 kHz | 320.4 kHz | osc, tt, code 0 | met |
-| fo_code15 | 662 to 732 kHz | 665.4 kHz | osc, tt, code 15 | met |
-| span | at least 1.8 | 2.069 (tt), 2.084 (ss_cold) | span | not measured at ff_hot |
-| startup | at most 100 us | 9.4 to 96.2 us | osc, codes 0 and 15 | not measured at ff_hot code 0 |
-| quadrature | 88 to 92 deg | 90.07 to 90.70 deg | osc, codes 0 and 15 | not measured at ff_hot code 0 |
-| quadrature_mismatch | 88 to 92 deg | 89.96 to 91.05 deg | osc, tt, 16 samples, codes 0 and 15 | met |
-| thd | at most 1.5% | 0.19 to 1.13% | osc, codes 0 and 15 | not measured at ff_hot code 0 |
-| thd_stretch | at most 0.5% | 0.19% (code 0), 0.76% (code 15) | osc, tt | missed (stretch) |
-| amplitude | 170 to 230 mV | 77.5 to 299 mV | osc, every code | missed at 33 of 92 values |
-| amplitude_mismatch | 170 to 230 mV | 18.0 to 391 mV | osc, tt, 16 samples, codes 0 and 15 | missed |
-| supply_current | at most 500 uA | 238.5 to 299.0 uA | osc, tt, every code | met |
-| stability | at least 45 deg | 46.5 deg (vcm follower, ff_hot) | stab | met |
-| agc_stability | at most 20% | 188% (tt, code 0), 222% (ss_cold, code 0) | agcstep | missed |
-| bias_startup | at most 10 us | 0 to 2.28 us | biasstart | met |
-| trim | at most 5% | 0.55% (ss_cold), 3.21% (ff_hot) | drift | not measured at tt |
-| drift | at most 5% | 3.96% (ss_cold), 3.99% (ff_hot) | drift | not measured at tt |
+| fo_code0 | 304 to 336 kHz | 330.1 kHz | osc, tt, code 0 | met |
+| fo_code15 | 662 to 732 kHz | 694.7 kHz | osc, tt, code 15 | met |
+| span | at least 1.8 | 2.103 (tt), 2.111 (ss_cold), 2.088 (ff_hot) | span | met |
+| startup | at most 100 us | 12.1 to 55.2 us | osc, codes 0 and 15 | met |
+| quadrature | 88 to 92 deg | 89.86 to 90.95 deg | osc, codes 0 and 15 | met |
+| quadrature_mismatch | 88 to 92 deg | 89.74 to 91.18 deg | osc, tt, 16 samples, codes 0 and 15 | one run stopped |
+| thd | at most 1.5% | 0.078 to 0.185% | osc, codes 0 and 15 | met |
+| thd_stretch | at most 0.5% | 0.094% (code 0), 0.130% (code 15) | osc, tt | met |
+| amplitude | 170 to 230 mV | 188.6 to 200.9 mV | osc, every code | three runs stopped |
+| amplitude_mismatch | 170 to 230 mV | 169.3 to 207.3 mV | osc, tt, 16 samples | missed at one sample |
+| settled (ours) | at most 1% | 0.16 to 0.44% | osc, every code | three runs stopped |
+| settled_mismatch (ours) | at most 1% | 0.02 to 0.44% | osc, tt, 16 samples | one run stopped |
+| detector_offset (ours) | at most 3 mV sigma | 1.55 mV sigma | detector, tt, 30 samples | met |
+| supply_current | at most 500 uA | 270.9 to 330.7 uA | osc, tt, every code | one run stopped |
+| stability | at least 45 deg | 57.3 deg (tt), 58.0 deg (ff_hot) | stab, 13 loops | ss_cold ends at its time-out |
+| agc_stability | at most 20% | 4.5 to 9.1% (tt), 13.7 to 24.8% (ss_cold), 1.7 to 7.1% (ff_hot) | agcstep, codes 0 and 15 | missed at ss_cold, code 0 |
+| bias_startup | at most 10 us | 0 to 3.87 us | biasstart | met |
+| trim | at most 5% | 0.95% (ff_hot) | drift | runs stopped at tt and ss_cold |
+| drift | at most 5% | 4.11% (ff_hot) | drift | runs stopped at tt and ss_cold |
+| fo_untrimmed (stretch) | 304 to 336 kHz | 330.1 (tt), 274.5 (ss_cold), 394.7 kHz (ff_hot) | osc, code 0 | trimmed away |
 | model_agreement | at most 3% | | | the model is not built yet |
 
-Every row that is not met stands in `signoff/pending` with its reason. The main open problems are the
-amplitude at high codes (the code segments of the damping do not track the va lag, so vctl runs out of range),
-the amplitude spread under mismatch (the replica offset acts directly on the reference), the vcm kick of the
-vref step, and ngspice stopping with "timestep too small" at the enable edge in two ff_hot osc runs and one drift run. The failure notes are in
-`doc/design_failures.rst` and the review table in `doc/design_review.rst`.
+"Stopped" means that ngspice ended the run with "timestep too small, trouble with node vdd" (4 of 80 osc
+runs, 2 of 3 drift runs), so the row has no figure there. The settled vctl lies between 0.97 and 1.10 V over
+the codes and corners (0.88 to 1.17 V in the mismatch run), against the preset of 1.175 V and a damping that
+reaches zero about 0.4 V below the preset, so the loop sits in the lower third of its range (see
+`signoff/pending`).
 
-The start at code 15 (review run `make review-start`, tt, schematic):
+Outside CI, on the same tree:
 
-![start at code 15](doc/start.png)
+| Run | Command | Result |
+|---|---|---|
+| filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.6 kHz at codes 0 and 15, amplitude 189.4 to 200.5 mV, THD at most 0.148%, quadrature 90.0 to 91.1 deg, startup 10.2 to 12.3 us, settled 0.18 to 0.40% |
+| crossings | `make crossings` (osc, codes 0 and 15) | every run settles, amplitude 187.8 to 201.0 mV, THD at most 0.147%, quadrature 89.84 to 91.02 deg, startup at most 57.9 us at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
+| stab at ss_cold | `signoff sim signoff/snoq.toml stab --corner ss_cold` | STAB_SS |
+| block benches | `make review` | detector residual at most 0.68%, output chain THD at 697 kHz 0.031 to 0.106%, chain supply 42 to 89 uA |
+
+The failure notes are in `doc/design_failures.rst` and the review table in `doc/design_review.rst`.
 
 fo against code at the three corners (osc runs of the sign-off run, schematic):
 
 ![fo against code](doc/fo_code.png)
 
-The last `.ci/run` on a clean clone with an empty HOME took 2096 s (35 minutes) on this machine's 8 cores and ended SIGNOFF OPEN.
+CI_TIME
 
 ## Tools and commands
 
@@ -96,25 +121,31 @@ Run the whole circuit at typical (tt, 3.3 V, 27 C, codes 0 and 15) and print its
 
     make typical
 
-Run the tests and the sign-off:
+Run the tests, the layout, our own rule check and both sign-off configurations:
 
     make test
 
-Both install the Python packages they import (`requirements.txt`). ngspice 45 with the kit's OSDI models,
-the IHP SG13G2 kit under `PDK_ROOT` and `signoff` come with the machine. `.ci/run` installs make and pip
-from Debian and then calls `make test`.
+`make test` installs the Python packages the project imports (`requirements.txt`), draws the filter cell
+(`make layout`, which writes build/layout/snoq_filter.gds), runs the pytest tests and `layout/rules.py` on
+the drawn cell, then `signoff run signoff/snoq_filter.toml` (DRC, LVS, extraction, the filter row and the
+layout fault) and `signoff run signoff/snoq.toml` (every locked row). ngspice 45 with the kit's OSDI
+models, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` come with the machine. `.ci/run`
+installs make and pip from Debian and then calls `make test`.
 
-The review runs of the design review are `make review` (detector, kamp, code change and start), which use
-`review/snoq_review.toml` through `signoff sim` and record nothing by themselves.
+`make review` runs the block benches of the design review at the three corners, `make crossings` the
+crossings that the ranges allow, `make review-start` the start waveform of doc/start.png, and `make extracted`
+osc at tt with the drawn filter extracted. They use `review/snoq_review.toml` and `review/snoq_extracted.toml`
+through `signoff sim` and record nothing by themselves.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, and the top level `snoq` |
+| layout/ | the Magic script of the filter cell, the EXTBlock fix-up, our LU.b and wide-line rule check, the layout plot |
 | benches/ | the sign-off decks, the harness they share, the measurement (`measure.py`) and the trim search (`drift.py`) |
 | benches/blocks/ | block benches used while designing and by the review runs |
-| signoff/ | the configuration, the locked limits and the pending list |
-| review/ | the configuration of the review runs |
-| tests/ | pytest tests of the measurement, with their cases in `tests/cases/` |
-| doc/ | the design review, the failure notes and the plot script |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| review/ | the configurations of the review, crossing and extracted runs |
+| tests/ | pytest tests of the measurement and the rule check, their cases in `tests/cases/`, the planted faults in `tests/faults/` |
+| doc/ | the design review, the failure notes, the plots and their script |
