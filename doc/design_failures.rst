@@ -171,6 +171,17 @@ Amplitude spread under mismatch, two attempts
       The degenerated snoq_buffer has about 11 mV of input offset. The two replica cells only average their
       offsets (1/sqrt 2). The row stays pending.
 
+stab at ss_cold ran past its time
+   The merged stab bench breaks 13 loops, and each ac analysis redoes the operating point of the whole
+   reference, chain and integrator network. At -40 C each of those takes 80 to 160 s with dynamic gmin
+   stepping, so the bench needs about 40 minutes at ss_cold against 3 at tt and ff_hot. KLU failed the
+   operating point, and pivrel, ramptime and gminsteps did not shorten it. The sign-off gives stab a short
+   time-out and the ss_cold figure comes from a run outside CI.
+
+span too short at ss_cold
+   Shortened to 45 us a run to save CPU, span found only 8 rising crossings at ss_cold, code 0 (275 kHz)
+   and gave no figure. It runs 60 us again.
+
 Blocks
 ------
 

@@ -126,7 +126,8 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
      - blocks stability and startup
      - The filter hangs on its own buffer of vcmref.
      - Review stab, held and released: phase margin 57.3 to 101.3 deg (tt) and 58.0 to 100.9 deg (ff_hot).
-       ss_cold did not finish in the review's 30 minutes (finding 19).
+       ss_cold did not finish in the review's 30 minutes (finding 19). With a long time-out it gives 62.6
+       to 101.4 deg.
    * - 16
      - A first-order VCM filter still kicks the resonator.
      - blocks agc_stability
@@ -156,7 +157,8 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
      - a row can pass on a false circuit
      - stab takes every amplifier from cells/, its loops broken in the bench, the vcm follower held and
        released.
-     - Sign-off row stability, see the README.
+     - Sign-off row stability: 57.3 to 101.3 deg (tt) and 58.0 to 100.9 deg (ff_hot) over 13 loops. ss_cold
+       ends at its time-out in CI and gives 62.6 to 101.4 deg outside it. Pending.
    * - 21
      - pgood at ff, -40 C, 3.6 V: the weak reference grows with (vdd - Vt)^2, so the comparison trips at 94%
        of the core current. In 12 mismatch samples two never assert pgood and one asserts after 22.4 us.

@@ -98,9 +98,9 @@ Outside CI, on the same tree:
 
 | Run | Command | Result |
 |---|---|---|
-| filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.6 kHz at codes 0 and 15, amplitude 189.4 to 200.5 mV, THD at most 0.148%, quadrature 90.0 to 91.1 deg, startup 10.2 to 12.3 us, settled 0.18 to 0.40% |
+| filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.7 kHz at codes 0 and 15, amplitude 189.4 to 200.6 mV, THD at most 0.161%, quadrature 89.99 to 91.10 deg, startup 10.2 to 12.3 us, settled 0.19 to 0.36%, supply 270.8 to 330.8 uA, vctl 1.13 V |
 | crossings | `make crossings` (osc, codes 0 and 15) | every run settles, amplitude 187.8 to 201.0 mV, THD at most 0.147%, quadrature 89.84 to 91.02 deg, startup at most 57.9 us at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
-| stab at ss_cold | `signoff sim signoff/snoq.toml stab --corner ss_cold` | STAB_SS |
+| stab at ss_cold | `signoff sim signoff/snoq.toml stab --corner ss_cold` with a long time-out | phase margin 62.6 to 101.4 deg over the 13 loops, met, 49 minutes on a loaded machine |
 | block benches | `make review` | detector residual at most 0.68%, output chain THD at 697 kHz 0.031 to 0.106%, chain supply 42 to 89 uA |
 
 The failure notes are in `doc/design_failures.rst` and the review table in `doc/design_review.rst`.
@@ -109,7 +109,10 @@ fo against code at the three corners (osc runs of the sign-off run, schematic):
 
 ![fo against code](doc/fo_code.png)
 
-CI_TIME
+The last `.ci/run` on a clean clone of this tree with an empty HOME took 2382 s (40 minutes) of wall time on
+this machine's 8 cores and 4.8 CPU-hours (user and system time of all its processes), and ended SIGNOFF OPEN.
+Up to three runs outside CI shared the machine during its first half. On a 2-core machine that CPU would take
+about 2.4 hours, past the 2 hours that CI may take there.
 
 ## Tools and commands
 
