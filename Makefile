@@ -40,7 +40,7 @@ pending:
 # block benches of the design review at the three corners
 review: deps
 	for corner in $(CORNERS); do \
-		signoff sim $(REVIEW) detector lag excess damp outbuf stab --corner $$corner --samples 0 -j 1 \
+		signoff sim $(REVIEW) detector lag excess damp outbuf thd stab --corner $$corner --samples 0 -j 1 \
 			--out build/review/$$corner || exit 1; \
 	done
 
