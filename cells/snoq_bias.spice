@@ -32,8 +32,12 @@ xcstart start vss cap_cmim w=12.9u l=12.9u ; 0.25 pF
 xsensep sense pbias vdd vdd sg13_hv_pmos w=20u l=2u ; 2 uA copy
 xsensen sense weak vss vss sg13_hv_nmos w=2u l=4u ng=2 ; 2 x weak, trips near 40%
 xsenseoff sense enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsinvp senseb sense vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsinvn senseb sense vss vss sg13_hv_nmos w=1u l=0.5u
+xsinvp senseinv sense vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsinvn senseinv sense vss vss sg13_hv_nmos w=1u l=0.5u
+* Slewed to about 1 us, as the enable pin, so that the gate stacks behind it switch over
+* several time steps.
+xsenseslew senseinv senseb vss rppd w=0.5u l=48u b=19 ; 500 kOhm
+xcsenseb senseb vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * pgood = nor(senseb, start, enb)
 xnorp1 nor1 senseb vdd vdd sg13_hv_pmos w=3u l=0.5u
 xnorp2 nor2 start nor1 vdd sg13_hv_pmos w=3u l=0.5u
@@ -53,11 +57,14 @@ xpgoodbn pgoodb pgood vss vss sg13_hv_nmos w=1u l=0.5u
 xdelayreset delay pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
 xwaitp waiting delay vdd vdd sg13_hv_pmos w=1u l=4u ; long, little crowbar current on the slow edge
 xwaitn waiting delay vss vss sg13_hv_nmos w=1u l=4u
-* release = nor(waiting, pgoodb)
+* release = nor(waiting, pgoodb), slewed
 xrelp1 rel1 waiting vdd vdd sg13_hv_pmos w=3u l=0.5u
-xrelp2 release pgoodb rel1 vdd sg13_hv_pmos w=3u l=0.5u
-xreln1 release waiting vss vss sg13_hv_nmos w=1u l=0.5u
-xreln2 release pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
+xrelp2 releasefast pgoodb rel1 vdd sg13_hv_pmos w=3u l=0.5u
+xreln1 releasefast waiting vss vss sg13_hv_nmos w=1u l=0.5u
+xreln2 releasefast pgoodb vss vss sg13_hv_nmos w=1u l=0.5u
+* slewed to about 1 us, for the gates behind it
+xreleaseslew releasefast release vss rppd w=0.5u l=48u b=19 ; 500 kOhm
+xcrelease release vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * bias line decoupling, also slows the start-up edge that every mirror sees at once
 xcnbias nbias vss cap_cmim w=25.8u l=25.8u ; 1 pF
 xcpbias vdd pbias cap_cmim w=25.8u l=25.8u ; 1 pF
@@ -70,7 +77,7 @@ xwstartlong startlong vss cparasitic c=5f
 xcsense sense vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, slower pgood edge
 xwdelay delay vss cparasitic c=5f
 xwenb enb vss cparasitic c=5f
-xwsenseb senseb vss cparasitic c=5f
+xwsenseinv senseinv vss cparasitic c=5f
 xwnor1 nor1 vss cparasitic c=5f
 xwnor2 nor2 vss cparasitic c=5f
 xwpgood pgood vss cparasitic c=5f
@@ -78,5 +85,5 @@ xwpgoodb pgoodb vss cparasitic c=5f
 xwcharge charge vss cparasitic c=5f
 xwwaiting waiting vss cparasitic c=5f
 xwrel1 rel1 vss cparasitic c=5f
-xwrelease release vss cparasitic c=5f
+xwreleasefast releasefast vss cparasitic c=5f
 .ends

@@ -115,6 +115,23 @@ Release delay stopped ngspice at pgood
    The run that stopped, and 30 starts over seven corners, codes 0 and 15 and 8 mismatch samples (first
    7 us), now complete.
 
+Timestep too small at every fast logic edge
+   After the two mends above, 4 of 80 osc runs and 2 of 3 drift runs still stopped at the enable, pgood and
+   release edges. reltol 1e-4, vntol 1e-6, trap integration, a 1 mOhm supply or a 100 ns enable edge each
+   let the ff_hot, code 5 stop pass, and itl4 = 100 did not. We followed the ff_hot, code 5 stop (2.003 us)
+   inside ngspice with a debugger, trapping the first invalid floating-point operation and dumping the
+   Newton iterates. The first step after the enable breakpoint was 3.75 ns, over which en crossed the
+   inverter thresholds. The kit's PSP models carry no voltage limiting, so the iterate of the enable
+   inverters' outputs went to -8 V in the second iteration and to hundreds of volts after, and one PSP
+   evaluation (the live detector of the out_bp follower) took the logarithm of -2.54. ngspice rejected the
+   step but kept the NaN in the models' internal nodes (5959 of 6714 entries at the retry), so every smaller
+   step failed as well, down to 1e-20 s. "trouble with node vdd" only names the first node in the list. The
+   ss_cold, code 3 stop (the pgood NOR as senseb fell, over a 10 ns step) and the tt, code 6 stop (the hold
+   gates behind release) took the same path. The enable pin, senseb and release are now slewed to about 1 us
+   by 500 kOhm of rppd and 2 pF of MIM, so the gates behind them switch over several steps. Slewed to 0.2
+   us, 50 ns and 0.1 us, the three runs passed but a mismatch sample (tt, code 15, sample 7) still stopped
+   at release, its hold gates switching within one 10 ns step.
+
 Op-amps held off at -40 C and 3.6 V
    At the crossing ss, 3.6 V, -40 C neither output oscillated. The off detector of snoq_opamp and
    snoq_outamp (one pbias unit against a 0.5u/100u pull-down with its gate on vdd) sat at 1.05 V, because
@@ -156,10 +173,13 @@ Amplitude step overshoot, three attempts
       differ only by the 16% of the VCM ramp that the tap ratio leaves. tt reads 4.5% at code 0 and 9.1% at
       code 15, ss_cold 24.8% at code 0 and 13.7% at code 15. At ss_cold, code 0 the envelope is still
       rising when the step comes at 60 us (183 mV at 40 us, 196 mV at 60 us), because the preset sits about
-      0.4 uS above the settled damping there and the loop's slow tail has not ended. The row stays pending
-      at ss_cold.
+      0.4 uS above the settled damping there and the loop's slow tail has not ended.
 
-Amplitude spread under mismatch, two attempts
+   The third attempt of the amplitude spread below (the detector against the mean of out_bp) brought
+   ss_cold, code 0 to 16.6%, and the row is met at every corner: 13.3% and 1.8% at tt, 16.6% and 15.1% at
+   ss_cold, 2.6% and 1.5% at ff_hot (codes 0 and 15, sign-off run).
+
+Amplitude spread under mismatch, three attempts
    The amplitude_mismatch row holds both outputs to 170 to 230 mV in the 16-sample mismatch run.
 
    1. The first circuit's replica saw 44.6 mV of DC, so its offset set the amplitude: 18 to 391 mV.
@@ -169,14 +189,22 @@ Amplitude spread under mismatch, two attempts
       5.2 to 5.6 mV referred to the replica. Two sources lie outside the detector's budget. The DC of
       out_bp spreads 50 mV sigma, which puts the crest near 300 mV, past the detector's 250 mV linear range.
       The degenerated snoq_buffer has about 11 mV of input offset. The two replica cells only average their
-      offsets (1/sqrt 2). The row stays pending.
+      offsets (1/sqrt 2).
+   3. The rectifier now reads out_bp against its own mean, taken by 500 kOhm and 10 pF (5 us), so the DC of
+      the output chain no longer enters the amplitude. A 10-sample run at tt, code 15 read 185.5 to 210.5
+      mV, and the sign-off run 183.7 to 211.0 mV over both codes and 16 samples, met. The detector bench's
+      residual rose from at most 0.68% to 0.91 to 1.47% over the three corners, which we have not traced
+      yet. The vref step also changed: agcstep reads 13.3% at tt, code 0 (4.5% before) and 16.6% at
+      ss_cold, code 0 (24.8% before), so the agc_stability row is now met at every corner.
 
 stab at ss_cold ran past its time
    The merged stab bench breaks 13 loops, and each ac analysis redoes the operating point of the whole
-   reference, chain and integrator network. At -40 C each of those takes 80 to 160 s with dynamic gmin
-   stepping, so the bench needs about 40 minutes at ss_cold against 3 at tt and ff_hot. KLU failed the
-   operating point, and pivrel, ramptime and gminsteps did not shorten it. The sign-off gives stab a short
-   time-out and the ss_cold figure comes from a run outside CI.
+   reference, chain and integrator network. At -40 C each of those took 80 to 160 s with the sparse
+   solver, whose pivot order filled in heavily, so the bench needed about 40 minutes at ss_cold against 3
+   at tt and ff_hot. KLU had failed its operating point. That failure came from the bench: the amplitude
+   integrator was balanced by a DC level on the detector, and once the detector read out_bp against its
+   own mean that level no longer balanced it, so the integrator ran to a rail. With both detector inputs at
+   zero signal the bench balances, and with KLU for every bench stab takes under 2 minutes at each corner.
 
 span too short at ss_cold
    Shortened to 45 us a run to save CPU, span found only 8 rising crossings at ss_cold, code 0 (275 kHz)

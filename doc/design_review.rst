@@ -9,7 +9,9 @@ case, its severity, the fix and the test or run that covers it, failures too.
 Every result is from the schematic unless it says extracted. "Sign-off" means the run of ``make test`` on
 the committed tree that the README names. "Review" means ``make review`` (detector, lag, excess, damp,
 outbuf, thd and stab at tt, ss_cold and ff_hot), "crossings" means ``make crossings``, and "extracted"
-means ``make extracted``. Those three use ``signoff sim`` and were run once, outside CI, on the same tree.
+means ``make extracted``. Those three use ``signoff sim`` and were run once, outside CI, on the tree of
+commit a921a1b, before the edge slewing and the detector's mean reference. Of them only the detector bench
+was run again on this tree, at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +27,10 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
        temperature), so bp would settle near 161 mV and both outputs near 320 mV.
      - blocks amplitude
      - Full-wave current-mode rectifier, the same cell as the replica (snoq_agc_rectifier), now reading
-       out_bp against vcm with the replica at 2/pi of 200 mV.
-     - Review, detector bench, sine against its DC replica: residual 0.27% (tt), 0.28% (ss_cold) and 0.30%
-       (ff_hot) at 320 kHz, 0.57 to 0.68% at 697 kHz, within 3%. Sign-off row amplitude: 188.6 to
-       200.9 mV where measured, met.
+       out_bp against its own mean with the replica at 2/pi of 200 mV.
+     - Detector bench on this tree, sine against its DC replica: residual 1.12% (tt), 0.91% (ss_cold) and
+       1.47% (ff_hot) at 320 kHz, 0.94 to 1.24% at 697 kHz, within 3% (0.27 to 0.68% against vcm before).
+       Sign-off row amplitude: 189.7 to 201.9 mV, met.
    * - 2
      - Released at zero damping, the envelope overshoots to 2.7 times its target and settles 118 to 165 us
        after enable.
@@ -83,22 +85,23 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
      - can miss amplitude on many parts
      - Detector on out_bp, replica at 127 mV DC run on both signs, combined offset budget 3 mV sigma. The
        project's rows amplitude_mismatch and detector_offset hold both.
-     - Sign-off detector_offset: see the README. Sign-off amplitude_mismatch: 169.3 to 207.3 mV over 16
-       samples at codes 0 and 15, 169.3 mV at code 15, sample 9, missed and pending (finding 27).
+     - Sign-off detector_offset 1.54 mV sigma over 30 samples. Sign-off amplitude_mismatch 183.7 to 211.0 mV
+       over 16 samples at codes 0 and 15, met after the third attempt (finding 27).
    * - 10
      - A 10% vref step also moves VCM by 140 mV, which kicks the resonator.
      - blocks agc_stability
      - VCM behind a second-order rppd-MIM filter on its own buffer, shorted until release, and the damping
        preset taken from the filtered VCM.
-     - agcstep at tt: 4.5% (code 0) and 9.1% (code 15), ss_cold: 24.8% and 13.7%, from the sign-off run.
-       Missed at ss_cold, code 0 and pending, after the three attempts in the failure notes.
+     - Sign-off agcstep: 13.3% (code 0) and 1.8% (code 15) at tt, 16.6% and 15.1% at ss_cold, 2.6% and
+       1.5% at ff_hot, met. Missed at ss_cold, code 0 (24.8%) after the three attempts in the failure notes,
+       and met since the detector reads out_bp against its own mean.
    * - 11
      - The envelope at code 15 rings and has not settled when osc measures it.
      - blocks startup and amplitude
      - Damping tail a linear V-to-I, pair degenerated in rppd. osc runs until the envelope has settled and
        prints its change over the last 20 us, held by the project's rows settled and settled_mismatch.
-     - Sign-off settled: 0.16 to 0.44% at every code and corner where measured, settled_mismatch 0.02 to
-       0.44%, both under 1%. Three osc runs stopped in ngspice and have no figure (finding 13).
+     - Sign-off settled: 0.19 to 0.47% at every code and corner, settled_mismatch 0.07 to 0.47%, both under
+       1%. Every osc run completes (finding 13).
    * - 12
      - The output amplifier makes the distortion at code 15 (0.84% at its output, H2 0.74%).
      - blocks thd_stretch
@@ -109,25 +112,26 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
    * - 13
      - ngspice stops at the enable edge, and whether it does depends on the order of elements.
      - blocks every row at ff_hot
-     - Two causes mended: the long pull-ups of snoq_bias switched at their gates, and the release delay's
-       source switched at its source (failure notes).
-     - Still open. The sign-off run has three osc runs of 80 and two drift runs of three that stop with
-       "timestep too small, trouble with node vdd": tt code 0 sample 5 and ss_cold code 3 near enable,
-       tt code 6 and the tt and ss_cold drift runs at the release edge. Pending.
+     - Two local causes mended first (the long pull-ups of snoq_bias, the release delay's source). The
+       common cause, found with a debugger: the PSP models have no limiting, so where a gate switched
+       inside one time step the Newton iterate left the model's range, made a NaN, and ngspice kept it in
+       the internal nodes through every retry. The enable pin, senseb and release are slewed to about 1 us.
+     - Sign-off: all 80 osc runs and the three drift runs complete. The three runs that had stopped
+       (ff_hot code 5, ss_cold code 3, tt code 6) and a 7-sample run that had stopped at sample 7 complete
+       on their own.
    * - 14
      - The weak-inversion damping segments do not track the va lag.
      - blocks amplitude
      - Lead of 0.25 pF across the degeneration of every gm1 and gmb unit (snoq_kunit), A_BP = 0.7, no
        segments.
-     - Sign-off amplitude 188.6 to 200.9 mV at every code and corner where measured, met. Settled vctl
-       0.97 to 1.10 V against the preset 1.175 V, see finding 28.
+     - Sign-off amplitude 189.7 to 201.9 mV at every code and corner, met. Settled vctl against the preset
+       1.175 V, see finding 28.
    * - 15
      - The VCM filter capacitor sits inside the reference loop while bypassed.
      - blocks stability and startup
      - The filter hangs on its own buffer of vcmref.
-     - Review stab, held and released: phase margin 57.3 to 101.3 deg (tt) and 58.0 to 100.9 deg (ff_hot).
-       ss_cold did not finish in the review's 30 minutes (finding 19). With a long time-out it gives 62.6
-       to 101.4 deg.
+     - stab, held and released, this tree: phase margin 57.8 to 101.3 deg (tt), 62.6 to 101.4 deg
+       (ss_cold) and 58.5 to 100.9 deg (ff_hot).
    * - 16
      - A first-order VCM filter still kicks the resonator.
      - blocks agc_stability
@@ -149,16 +153,15 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
      - CI time is over its budget, cold runs are slow, drift runs four ngspice in one folder.
      - CI time
      - Cold drift runs start from uic, osc stops once settled, drift runs one ngspice at a time.
-     - The CI wall time and CPU hours are in the README. The CPU is still over 3.5 hours (pending). stab at
-       ss_cold redoes an operating point for each of its 13 loops, which takes 80 to 160 s each at -40 C,
-       so it got 60 minutes.
+     - The CI wall time and CPU hours are in the README. The CPU is still over 3.5 hours (pending). Every
+       bench now runs KLU, which takes stab at ss_cold from about 40 minutes to under 2 (failure notes).
    * - 20
      - stab judges copies of the circuit.
      - a row can pass on a false circuit
      - stab takes every amplifier from cells/, its loops broken in the bench, the vcm follower held and
        released.
-     - Sign-off row stability: 57.3 to 101.3 deg (tt) and 58.0 to 100.9 deg (ff_hot) over 13 loops. ss_cold
-       ends at its time-out in CI and gives 62.6 to 101.4 deg outside it. Pending.
+     - stab with KLU at the three corners on this tree: 57.8 deg (tt), 62.6 deg (ss_cold) and 58.5 deg
+       (ff_hot) worst over 13 loops, met. The sign-off row is judged in the CI run (README).
    * - 21
      - pgood at ff, -40 C, 3.6 V: the weak reference grows with (vdd - Vt)^2, so the comparison trips at 94%
        of the core current. In 12 mismatch samples two never assert pgood and one asserts after 22.4 us.
@@ -170,7 +173,7 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
        2.35 uS in the mismatch run.
      - plan, start-up margin
      - Not mended yet. Shrink the code spread, then switch the preset with the code.
-     - Pending. startup is met (at most 55.2 us).
+     - Pending. startup is met (at most 55.2 us, this tree).
    * - 23
      - The settled vctl sits 16.5% into its range at ss_cold, code 15, against 25% planned.
      - plan, loop range
@@ -196,8 +199,8 @@ means ``make extracted``. Those three use ``signoff sim`` and were run once, out
      - The amplitude spreads 4.1 to 4.4% sigma under mismatch, 5.2 to 5.6 mV referred to the replica,
        against the 3 mV budget. The DC of out_bp spreads 50 mV sigma and the buffer offset is about 11 mV.
      - blocks amplitude_mismatch
-     - Not mended yet. Detector against a slow average of out_bp, buffer loads degenerated.
-     - Sign-off amplitude_mismatch missed, pending.
+     - The detector reads out_bp against its own mean (500 kOhm, 10 pF). The buffer offset is left.
+     - Sign-off amplitude_mismatch 183.7 to 211.0 mV, met.
    * - 28
      - The lead over-cancels the va lag by 15 to 20% at tt and ss_cold, so the settled damping at ss_cold,
        code 15 is 2.26 uS against 1.5 uS plus its 1.00 uS spread.

@@ -36,17 +36,6 @@ op
 let idd_ua = -i(vsup)*1e6
 print idd_ua
 
-* the sine's peak as DC, both signs
-alter vsine dc = 0.2
-op
-let dcplus = -i(vdet)
-set dcplus = "$&dcplus"
-alter vsine dc = -0.2
-op
-let dcminus = -i(vdet)
-set dcminus = "$&dcminus"
-alter vsine dc = 0
-
 * each run settles 12 us, then two windows of five periods
 set flist = ( 320k 320k 320k 320k 320k 320k 697k 697k )
 set alist = ( 0.1 0.15 0.19 0.2 0.21 0.25 0.19 0.21 )
@@ -84,7 +73,6 @@ let mean_na_150 = $det2*1e9
 let mean_na_200 = $det4*1e9
 let mean_na_250 = $det6*1e9
 let replica_na = $rep4*1e9
-let mean_to_peak = $det4/(($dcplus + $dcminus)/2)
 let slope_low = ($det2 - $det1)/($amp2 - $amp1)
 let slope_high = ($det6 - $det4)/($amp6 - $amp4)
 let gain_250_ratio = slope_high/slope_low
@@ -93,7 +81,7 @@ compose dy values $det1 $det2 $det4 $det6
 let dx = ax - mean(ax)
 let fit = mean(dy) + dx*mean(dx*(dy - mean(dy)))/mean(dx*dx)
 let linearity_pct = 100*vecmax(abs(dy - fit))/$det4
-print mean_na_100 mean_na_150 mean_na_200 mean_na_250 replica_na mean_to_peak gain_250_ratio linearity_pct
+print mean_na_100 mean_na_150 mean_na_200 mean_na_250 replica_na gain_250_ratio linearity_pct
 
 * balance amplitude from the points either side of 200 mV
 let gm320 = ($det5 - $det3)/($amp5 - $amp3)

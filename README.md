@@ -36,12 +36,15 @@ other blocks are schematics with the kit's junction areas and estimated wire loa
       out_lp                out_bp
 ```
 
-The amplitude loop reads the delivered out_bp with a full-wave current-mode detector against a DC replica
-at 2/pi of 200 mV, integrates the difference and sets the tail of a degenerated damping pair on bp through a
-linear V-to-I. The va lag that grows with K is cancelled at its source by an MIM across the degeneration of
-every gm1 and gmb unit. VCM follows vref only through a second-order rppd-MIM filter that is shorted until
-release, and the damping preset is a tap of the filtered VCM, so a vref step moves the amplitude target at once
-and the operating points slowly.
+The amplitude loop reads the delivered out_bp against its own mean (500 kOhm and 10 pF) with a full-wave
+current-mode detector, so the DC of the output chain does not enter the amplitude, and compares it with a DC
+replica at 2/pi of 200 mV. It integrates the difference and sets the tail of a degenerated damping pair on bp
+through a linear V-to-I. The va lag that grows with K is cancelled at its source by an MIM across the
+degeneration of every gm1 and gmb unit. VCM follows vref only through a second-order rppd-MIM filter that is
+shorted until release, and the damping preset is a tap of the filtered VCM, so a vref step moves the amplitude
+target at once and the operating points slowly. The enable pin, and inside snoq_bias the power-good sense and
+release, are slewed to about 1 us, which keeps every gate behind them switching over several of the
+simulator's time steps (see the failure notes).
 
 ## Pins
 
@@ -49,7 +52,7 @@ and the operating points slowly.
 |---|---|---|
 | vdd | supply | 2.7 V to 3.6 V |
 | vss | ground | |
-| en | input | high runs, low powers down and holds the amplitude loop in reset |
+| en | input | high runs, low powers down and holds the amplitude loop in reset, slewed to about 1 us on chip |
 | code3 to code0 | input | static frequency code, vdd logic levels |
 | vref | input | 1.2 V from the host bandgap, sets the amplitude at once and VCM slowly |
 | out_lp | output | lowpass (cosine) electrode drive, 200 mV peak around VCM |
