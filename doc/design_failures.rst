@@ -206,6 +206,10 @@ stab at ss_cold ran past its time
    own mean that level no longer balanced it, so the integrator ran to a rail. With both detector inputs at
    zero signal the bench balances, and with KLU for every bench stab takes under 2 minutes at each corner.
 
+drift run too short after the slewing
+   With release about 2 us later, the trim run at ss_cold, code 0 (273 kHz) found only 7 rising crossings
+   in its 45 us and gave no figure. The drift runs last 50 us.
+
 span too short at ss_cold
    Shortened to 45 us a run to save CPU, span found only 8 rising crossings at ss_cold, code 0 (275 kHz)
    and gave no figure. It runs 60 us again.

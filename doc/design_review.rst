@@ -130,7 +130,7 @@ was run again on this tree, at the three corners.
      - The VCM filter capacitor sits inside the reference loop while bypassed.
      - blocks stability and startup
      - The filter hangs on its own buffer of vcmref.
-     - stab, held and released, this tree: phase margin 57.8 to 101.3 deg (tt), 62.6 to 101.4 deg
+     - Sign-off stab, held and released: phase margin 57.8 to 101.3 deg (tt), 62.6 to 101.4 deg
        (ss_cold) and 58.5 to 100.9 deg (ff_hot).
    * - 16
      - A first-order VCM filter still kicks the resonator.
@@ -160,8 +160,8 @@ was run again on this tree, at the three corners.
      - a row can pass on a false circuit
      - stab takes every amplifier from cells/, its loops broken in the bench, the vcm follower held and
        released.
-     - stab with KLU at the three corners on this tree: 57.8 deg (tt), 62.6 deg (ss_cold) and 58.5 deg
-       (ff_hot) worst over 13 loops, met. The sign-off row is judged in the CI run (README).
+     - Sign-off row stability, with KLU: 57.8 deg (tt), 62.6 deg (ss_cold) and 58.5 deg (ff_hot) worst over
+       13 loops, met.
    * - 21
      - pgood at ff, -40 C, 3.6 V: the weak reference grows with (vdd - Vt)^2, so the comparison trips at 94%
        of the core current. In 12 mismatch samples two never assert pgood and one asserts after 22.4 us.

@@ -60,8 +60,8 @@ simulator's time steps (see the failure notes).
 
 ## Results
 
-The figures below come from the sign-off run of `make test` on this tree (`signoff run signoff/snoq.toml`),
-all from the schematic with the filter's stand-in wire loads. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V and
+The figures below come from the sign-off run of `make test` in the `.ci/run` of commit 6e90bba
+(`signoff run signoff/snoq.toml`), all from the schematic with the filter's stand-in wire loads. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V and
 -40 C with worst-case passives, ff_hot is ff, 3.6 V and 125 C with best-case passives. The run ends SIGNOFF
 OPEN, and everything it did not meet stands in `signoff/pending`, which CI prints. The filter cell's own
 sign-off (`signoff run signoff/snoq_filter.toml`) ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0
@@ -70,41 +70,41 @@ row and the layout fault caught.
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | fo_code0 | 304 to 336 kHz | 330.1 kHz | osc, tt, code 0 | met |
-| fo_code15 | 662 to 732 kHz | 694.7 kHz | osc, tt, code 15 | met |
-| span | at least 1.8 | 2.103 (tt), 2.111 (ss_cold), 2.088 (ff_hot) | span | met |
-| startup | at most 100 us | 12.1 to 55.2 us | osc, codes 0 and 15 | met |
-| quadrature | 88 to 92 deg | 89.86 to 90.95 deg | osc, codes 0 and 15 | met |
-| quadrature_mismatch | 88 to 92 deg | 89.74 to 91.18 deg | osc, tt, 16 samples, codes 0 and 15 | one run stopped |
-| thd | at most 1.5% | 0.078 to 0.185% | osc, codes 0 and 15 | met |
-| thd_stretch | at most 0.5% | 0.094% (code 0), 0.130% (code 15) | osc, tt | met |
-| amplitude | 170 to 230 mV | 188.6 to 200.9 mV | osc, every code | three runs stopped |
-| amplitude_mismatch | 170 to 230 mV | 169.3 to 207.3 mV | osc, tt, 16 samples | missed at one sample |
-| settled (ours) | at most 1% | 0.16 to 0.44% | osc, every code | three runs stopped |
-| settled_mismatch (ours) | at most 1% | 0.02 to 0.44% | osc, tt, 16 samples | one run stopped |
-| detector_offset (ours) | at most 3 mV sigma | 1.55 mV sigma | detector, tt, 30 samples | met |
-| supply_current | at most 500 uA | 270.9 to 330.7 uA | osc, tt, every code | one run stopped |
-| stability | at least 45 deg | 57.3 deg (tt), 58.0 deg (ff_hot) | stab, 13 loops | ss_cold ends at its time-out |
-| agc_stability | at most 20% | 4.5 to 9.1% (tt), 13.7 to 24.8% (ss_cold), 1.7 to 7.1% (ff_hot) | agcstep, codes 0 and 15 | missed at ss_cold, code 0 |
-| bias_startup | at most 10 us | 0 to 3.87 us | biasstart | met |
-| trim | at most 5% | 0.95% (ff_hot) | drift | runs stopped at tt and ss_cold |
-| drift | at most 5% | 4.11% (ff_hot) | drift | runs stopped at tt and ss_cold |
+| fo_code15 | 662 to 732 kHz | 694.6 kHz | osc, tt, code 15 | met |
+| span | at least 1.8 | 2.104 (tt), 2.111 (ss_cold), 2.088 (ff_hot) | span | met |
+| startup | at most 100 us | 15.1 to 55.2 us | osc, codes 0 and 15 | met |
+| quadrature | 88 to 92 deg | 89.83 to 90.91 deg | osc, codes 0 and 15 | met |
+| quadrature_mismatch | 88 to 92 deg | 89.70 to 91.09 deg | osc, tt, 16 samples, codes 0 and 15 | met |
+| thd | at most 1.5% | 0.078 to 0.184% | osc, codes 0 and 15 | met |
+| thd_stretch | at most 0.5% | 0.100% (code 0), 0.129% (code 15) | osc, tt | met |
+| amplitude | 170 to 230 mV | 189.7 to 201.9 mV | osc, every code | met |
+| amplitude_mismatch (ours) | 170 to 230 mV | 183.7 to 211.0 mV | osc, tt, 16 samples, codes 0 and 15 | met |
+| settled (ours) | at most 1% | 0.19 to 0.47% | osc, every code | met |
+| settled_mismatch (ours) | at most 1% | 0.07 to 0.47% | osc, tt, 16 samples | met |
+| detector_offset (ours) | at most 3 mV sigma | 1.54 mV sigma | detector, tt, 30 samples | met |
+| supply_current | at most 500 uA | 270.9 to 330.7 uA | osc, tt, every code | met |
+| stability | at least 45 deg | 57.8 (tt), 62.6 (ss_cold), 58.5 deg (ff_hot) | stab, 13 loops | met |
+| agc_stability | at most 20% | 13.3 and 1.8% (tt), 16.6 and 15.1% (ss_cold), 2.6 and 1.5% (ff_hot) | agcstep, codes 0 and 15 | met |
+| bias_startup | at most 10 us | 0 to 4.81 us | biasstart | met |
+| trim | at most 5% | 2.11% (tt), 0.09% (ss_cold), 0.96% (ff_hot) | drift | met |
+| drift | at most 5% | 4.13% (tt), 4.12% (ss_cold), 4.10% (ff_hot) | drift | met |
 | fo_untrimmed (stretch) | 304 to 336 kHz | 330.1 (tt), 274.5 (ss_cold), 394.7 kHz (ff_hot) | osc, code 0 | trimmed away |
 | model_agreement | at most 3% | | | the model is not built yet |
 
-"Stopped" means that ngspice ended the run with "timestep too small, trouble with node vdd" (4 of 80 osc
-runs, 2 of 3 drift runs), so the row has no figure there. The settled vctl lies between 0.97 and 1.10 V over
-the codes and corners (0.88 to 1.17 V in the mismatch run), against the preset of 1.175 V and a damping that
-reaches zero about 0.4 V below the preset, so the loop sits in the lower third of its range (see
-`signoff/pending`).
+Every osc, drift and stab run completes. The settled vctl lies between 0.97 and 1.10 V over the codes and
+corners (0.82 to 1.19 V in the mismatch run), against the preset of 1.175 V and a damping that reaches zero
+about 0.4 V below the preset, so the loop sits in the lower third of its range (see `signoff/pending`).
 
-Outside CI, on the same tree:
+Outside CI, on the tree of commit a921a1b, before the edge slewing and the detector's mean reference:
 
 | Run | Command | Result |
 |---|---|---|
 | filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.7 kHz at codes 0 and 15, amplitude 189.4 to 200.6 mV, THD at most 0.161%, quadrature 89.99 to 91.10 deg, startup 10.2 to 12.3 us, settled 0.19 to 0.36%, supply 270.8 to 330.8 uA, vctl 1.13 V |
 | crossings | `make crossings` (osc, codes 0 and 15) | every run settles, amplitude 187.8 to 201.0 mV, THD at most 0.147%, quadrature 89.84 to 91.02 deg, startup at most 57.9 us at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
-| stab at ss_cold | `signoff sim signoff/snoq.toml stab --corner ss_cold` with a long time-out | phase margin 62.6 to 101.4 deg over the 13 loops, met, 49 minutes on a loaded machine |
 | block benches | `make review` | detector residual at most 0.68%, output chain THD at 697 kHz 0.031 to 0.106%, chain supply 42 to 89 uA |
+
+On this tree, the detector bench at the three corners (`signoff sim signoff/snoq.toml detector --corner
+tt,ss_cold,ff_hot --samples 0`) gives a residual of 0.91 to 1.47%.
 
 The failure notes are in `doc/design_failures.rst` and the review table in `doc/design_review.rst`.
 
@@ -112,10 +112,11 @@ fo against code at the three corners (osc runs of the sign-off run, schematic):
 
 ![fo against code](doc/fo_code.png)
 
-The last `.ci/run` on a clean clone of this tree with an empty HOME took 2382 s (40 minutes) of wall time on
-this machine's 8 cores and 4.8 CPU-hours (user and system time of all its processes), and ended SIGNOFF OPEN.
-Up to three runs outside CI shared the machine during its first half. On a 2-core machine that CPU would take
-about 2.4 hours, past the 2 hours that CI may take there.
+The last `.ci/run` on a clean clone of commit 6e90bba with an empty HOME took 2228 s (37 minutes) of wall
+time on this machine's 8 cores and 4.75 CPU-hours (user and system time of all its processes, measured with
+`/usr/bin/time -v`), and ended with snoq_filter SIGNOFF PASS and snoq SIGNOFF OPEN, its only open item the
+model row. osc takes 3.7 of those hours (80 runs). On a 2-core machine that CPU would take about 2.4 hours,
+past the 2 hours that CI may take there, so `signoff/pending` keeps the CPU row.
 
 ## Tools and commands
 
