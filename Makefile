@@ -49,12 +49,14 @@ review-start: deps
 	$(PYTHON) doc/plots.py start build/review/start/spec/start/tt_code_15.0/start.txt doc/start.png
 
 # the crossings that the ranges allow, once, outside CI
+# Each corner runs even when one before it misses a row. fo_code0 and fo_code15 always
+# miss at the other code, so signoff sim never exits 0 here.
 crossings: deps layout
-	for corner in $(CROSSINGS); do \
-		signoff sim $(REVIEW) osc --corner $$corner --samples 0 --at code=0,15 --out build/crossings/osc_$$corner || exit 1; \
+	status=0; for corner in $(CROSSINGS); do \
+		signoff sim $(REVIEW) osc --corner $$corner --samples 0 --at code=0,15 --out build/crossings/osc_$$corner || status=1; \
 		signoff sim $(REVIEW) biasstart detector lag damp outbuf stab --corner $$corner --samples 0 \
-			--out build/crossings/blocks_$$corner || exit 1; \
-	done
+			--out build/crossings/blocks_$$corner || status=1; \
+	done; exit $$status
 
 # osc with the drawn filter extracted, outside CI
 extracted: deps layout

@@ -206,6 +206,10 @@ stab at ss_cold ran past its time
    own mean that level no longer balanced it, so the integrator ran to a rail. With both detector inputs at
    zero signal the bench balances, and with KLU for every bench stab takes under 2 minutes at each corner.
 
+make crossings stopped after its first corner
+   signoff sim exits 1 when a row misses, and fo_code0 and fo_code15 always miss at the other code, so the
+   loop ended after the osc run of ss_cold_high. It now runs every corner and exits with the combined status.
+
 drift run too short after the slewing
    With release about 2 us later, the trim run at ss_cold, code 0 (273 kHz) found only 7 rising crossings
    in its 45 us and gave no figure. The drift runs last 50 us.

@@ -9,9 +9,9 @@ case, its severity, the fix and the test or run that covers it, failures too.
 Every result is from the schematic unless it says extracted. "Sign-off" means the run of ``make test`` on
 the committed tree that the README names. "Review" means ``make review`` (detector, lag, excess, damp,
 outbuf, thd and stab at tt, ss_cold and ff_hot), "crossings" means ``make crossings``, and "extracted"
-means ``make extracted``. Those three use ``signoff sim`` and were run once, outside CI, on the tree of
-commit a921a1b, before the edge slewing and the detector's mean reference. Of them only the detector bench
-was run again on this tree, at the three corners.
+means ``make extracted``. Those three use ``signoff sim`` and were run once, outside CI. Crossings and
+extracted were run on commit 6e90bba. The review was run on commit a921a1b, before the edge slewing and the
+detector's mean reference, and of its benches only the detector was run again on 6e90bba.
 
 .. list-table::
    :header-rows: 1

@@ -95,16 +95,18 @@ Every osc, drift and stab run completes. The settled vctl lies between 0.97 and 
 corners (0.82 to 1.19 V in the mismatch run), against the preset of 1.175 V and a damping that reaches zero
 about 0.4 V below the preset, so the loop sits in the lower third of its range (see `signoff/pending`).
 
-Outside CI, on the tree of commit a921a1b, before the edge slewing and the detector's mean reference:
+Outside CI, on commit 6e90bba, once:
 
 | Run | Command | Result |
 |---|---|---|
-| filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.7 kHz at codes 0 and 15, amplitude 189.4 to 200.6 mV, THD at most 0.161%, quadrature 89.99 to 91.10 deg, startup 10.2 to 12.3 us, settled 0.19 to 0.36%, supply 270.8 to 330.8 uA, vctl 1.13 V |
-| crossings | `make crossings` (osc, codes 0 and 15) | every run settles, amplitude 187.8 to 201.0 mV, THD at most 0.147%, quadrature 89.84 to 91.02 deg, startup at most 57.9 us at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
-| block benches | `make review` | detector residual at most 0.68%, output chain THD at 697 kHz 0.031 to 0.106%, chain supply 42 to 89 uA |
+| filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.6 kHz at codes 0 and 15, amplitude 190.4 to 201.5 mV, THD at most 0.161%, quadrature 89.96 to 91.07 deg, startup 15.3 to 23.3 us, settled 0.19 to 0.41%, supply 270.9 to 330.8 uA |
+| crossings, osc | `make crossings` (codes 0 and 15) | every run settles, amplitude 188.8 to 201.8 mV, THD at most 0.148%, quadrature 89.81 to 90.97 deg, startup at most 64.5 us, settled at most 0.45%, at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
+| crossings, blocks | `make crossings` | bias_startup at most 4.96 us, detector residual 0.80 to 1.56%, stab 54.0 deg worst at ss 3.6 V -40 C. At ss with best passives the stab operating point fails with KLU (the same bench with the sparse solver gives 58.9 deg), see `signoff/pending` |
+| detector | `signoff sim signoff/snoq.toml detector --corner tt,ss_cold,ff_hot --samples 0` | residual 0.91 to 1.47% |
 
-On this tree, the detector bench at the three corners (`signoff sim signoff/snoq.toml detector --corner
-tt,ss_cold,ff_hot --samples 0`) gives a residual of 0.91 to 1.47%.
+`make review` (detector, lag, excess, damp, outbuf, thd and stab at the three corners) was last run on commit
+a921a1b, before the edge slewing and the detector's mean reference: detector residual at most 0.68% against
+vcm, output chain THD at 697 kHz 0.031 to 0.106%, chain supply 42 to 89 uA.
 
 The failure notes are in `doc/design_failures.rst` and the review table in `doc/design_review.rst`.
 
