@@ -10,8 +10,8 @@ Every result is from the schematic unless it says extracted. "Sign-off" means th
 the committed tree that the README names. "Review" means ``make review`` (detector, lag, excess, damp,
 outbuf, thd and stab at tt, ss_cold and ff_hot), "crossings" means ``make crossings``, and "extracted"
 means ``make extracted``. Those three use ``signoff sim`` and were run once, outside CI. Crossings and
-extracted were run on commit 6e90bba. The review was run on commit a921a1b, before the edge slewing and the
-detector's mean reference, and of its benches only the detector was run again on 6e90bba.
+extracted were run on commit 6e90bba, the review benches on a921a1b and again on 3b789f1, where the
+unchanged blocks gave the same figures. Findings 21 to 28 rest on the reviewer's runs of a921a1b.
 
 .. list-table::
    :header-rows: 1

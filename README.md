@@ -100,13 +100,14 @@ Outside CI, on commit 6e90bba, once:
 | Run | Command | Result |
 |---|---|---|
 | filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.6 kHz at codes 0 and 15, amplitude 190.4 to 201.5 mV, THD at most 0.161%, quadrature 89.96 to 91.07 deg, startup 15.3 to 23.3 us, settled 0.19 to 0.41%, supply 270.9 to 330.8 uA |
-| crossings, osc | `make crossings` (codes 0 and 15) | every run settles, amplitude 188.8 to 201.8 mV, THD at most 0.148%, quadrature 89.81 to 90.97 deg, startup at most 64.5 us, settled at most 0.45%, at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
+| crossings, osc | `make crossings` (codes 0 and 15, the first corner by make, the other three by its own signoff sim command) | every run settles, amplitude 188.8 to 201.8 mV, THD at most 0.148%, quadrature 89.81 to 90.97 deg, startup at most 64.5 us, settled at most 0.45%, at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
 | crossings, blocks | `make crossings` | bias_startup at most 4.96 us, detector residual 0.80 to 1.56%, stab 54.0 deg worst at ss 3.6 V -40 C. At ss with best passives the stab operating point fails with KLU (the same bench with the sparse solver gives 58.9 deg), see `signoff/pending` |
-| detector | `signoff sim signoff/snoq.toml detector --corner tt,ss_cold,ff_hot --samples 0` | residual 0.91 to 1.47% |
 
-`make review` (detector, lag, excess, damp, outbuf, thd and stab at the three corners) was last run on commit
-a921a1b, before the edge slewing and the detector's mean reference: detector residual at most 0.68% against
-vcm, output chain THD at 697 kHz 0.031 to 0.106%, chain supply 42 to 89 uA.
+The benches of `make review` ran on commit 3b789f1 as one command, `signoff sim review/snoq_review.toml
+detector lag excess damp outbuf thd stab --corner tt,ss_cold,ff_hot --samples 0`. The output chain adds
+0.031 to 0.106% THD at 697 kHz and draws 42 to 89 uA, and the damping at the preset is 3.94 to 4.74 uS, the
+same as on commit a921a1b for these unchanged blocks. The detector residual is 0.91 to 1.47% (at most 0.68%
+against vcm before), and stab is met at the three corners.
 
 The failure notes are in `doc/design_failures.rst` and the review table in `doc/design_review.rst`.
 
