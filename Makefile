@@ -10,14 +10,16 @@ export PDK ?= ihp-sg13g2
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_high ff_hot_low ss_best_passives ff_worst_passives
 
-.PHONY: deps typical layout rules plots test pytest signoff pending review review-start crossings extracted clean
+.PHONY: deps typical layout rules plots test pytest signoff pending review review-start crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# whole circuit at tt, 3.3 V, 27 C, code 0 and 15
-typical: deps
-	signoff sim $(CONFIG) osc --corner tt --samples 0 --at code=0,15
+JOBS ?= $(shell nproc)
+
+# whole circuit at tt, 3.3 V, 27 C, every row at its own codes
+typical: layout
+	signoff sim $(CONFIG) osc --corner tt --samples 0 -j $(JOBS) --out build/typical
 
 layout: deps
 	$(MAKE) -C layout layout PYTHON=$(PYTHON)
@@ -57,10 +59,6 @@ crossings: deps layout
 		signoff sim $(REVIEW) biasstart detector lag damp outbuf stab --corner $$corner --samples 0 \
 			--out build/crossings/blocks_$$corner || status=1; \
 	done; exit $$status
-
-# osc with the drawn filter extracted, outside CI
-extracted: deps layout
-	signoff sim review/snoq_extracted.toml osc --corner tt --samples 0 --at code=0,15 --out build/extracted/osc_tt
 
 clean:
 	rm -rf build spec

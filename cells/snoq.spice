@@ -23,9 +23,6 @@ Xdamp vdd vss bp vcm vctl vpreset nbias pbias snoq_damp
 Xoutlp vdd vss lp code0 code1 code2 code3 vcm nbias pbias out_lp snoq_outbuf
 Xoutbp vdd vss bp vss vss vss vss vcm nbias pbias out_bp snoq_outbuf
 
-* stand-in wiring of the filter
-Xfilterwires vss va lp bp snoq_filterwires
-
 * supply decoupling, 10 pF of MIM
 Xdecap vdd vss cap_cmim w=81.6u l=81.6u
 .ends snoq
