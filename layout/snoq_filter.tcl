@@ -72,7 +72,8 @@ proc place {cell name x y} {
 set strips {guard 0 viasrc 100 viadrn 100 viagate 0}
 set input_finger [generate sg13_hv_nmos w 3.5 l 3 nf 1 {*}$strips]
 set tail [generate sg13_hv_nmos w 5 l 2 nf 4 {*}$strips]
-set enable [generate sg13_hv_nmos w 5 l 0.5 nf 4 {*}$strips]
+# one 20 um finger with its gate contact at the top only
+set enable [generate sg13_hv_nmos w 20 l 0.5 nf 1 {*}$strips botc 0]
 set mirror [generate sg13_hv_pmos w 2 l 2 nf 4 {*}$strips]
 set cascode [generate sg13_hv_pmos w 2 l 1 nf 2 {*}$strips]
 set pullup [generate sg13_hv_pmos w 1 l 0.5 nf 1 {*}$strips]
@@ -81,8 +82,8 @@ set switch_n [generate sg13_hv_nmos w 2 l 0.45 nf 1 {*}$strips]
 set inverter_p [generate sg13_hv_pmos w 2 l 0.45 nf 1 {*}$strips]
 set switch_p [generate sg13_hv_pmos w 2 l 0.45 nf 2 {*}$strips]
 # 'bar 0' keeps square contacts on the heads (CntB.h1)
-set degeneration [generate rppd w 0.5 l 25.2 nx 20 guard 0 bar 0 vias 0]
-set mirror_resistor [generate rppd w 0.5 l 25 nx 12 guard 0 bar 0 vias 0]
+set degeneration [generate rppd w 0.5 l 100.8 nx 5 guard 0 bar 0 vias 0]
+set mirror_resistor [generate rppd w 0.5 l 100 nx 3 guard 0 bar 0 vias 0]
 # the generator limits cap_cmim to 30 um unless told otherwise
 set capacitor [generate cap_cmim w 66.8 l 66.8 wmax 70 lmax 70]
 
@@ -93,69 +94,76 @@ box values 0 0 0 0
 set unit_width 33.0
 set unit_height 47.0
 
-# resistor segments: R1 is 20 x 25.2 um, R2 12 x 25 um, joined head to head
-set resistor_y 13.5
-for {set i 0} {$i < 32} {incr i} {
-    if {$i < 20} {
-        set segment($i) [expr {1.2 + 0.98 * $i}]
-    } else {
-        # wider gap between R1 and R2 keeps their pSD and EXTBlock apart
-        set segment($i) [expr {21.12 + 0.98 * ($i - 20)}]
-    }
+# resistor segments: R1 is 5 x 100.8 um, R2 3 x 100 um, joined head to head. Their top
+# heads stay just under the vss rail and they reach down below y = 0, so the rows above
+# keep their places. A segment's head contact spans 0.2 to 0.36 um beyond its body.
+set segment_pitch 0.98
+# top of the body, x of the first segment, segments, length
+set resistor(R1) {26.1 1.2 5 100.8}
+set resistor(R2) {26.0 29.94 3 100.0}
+proc segment_x {name i} {
+    global resistor segment_pitch
+    return [expr {[lindex $resistor($name) 1] + $segment_pitch * $i}]
 }
-place $degeneration R1 [expr {($segment(0) + $segment(19)) / 2}] $resistor_y
-place $mirror_resistor R2 [expr {($segment(20) + $segment(31)) / 2}] $resistor_y
-
-proc join_heads {a b bottom top} {
-    global segment
-    rect m1 [expr {$segment($a) - 0.23}] $bottom [expr {$segment($b) + 0.23}] $top
+# y of a segment end's head contact, lower edge
+proc head_y {name end} {
+    global resistor
+    lassign $resistor($name) top x0 count length
+    return [expr {$end eq "top" ? $top + 0.2 : $top - $length - 0.36}]
 }
-# head contacts of R1 at 0.54..0.7 and 26.3..26.46, of R2 0.1 um further in
-for {set i 0} {$i < 19} {incr i} {
-    if {$i % 2 == 0} {
-        join_heads $i [expr {$i + 1}] 0.54 0.7
-    } else {
-        join_heads $i [expr {$i + 1}] 26.3 26.46
-    }
+foreach {name cell} [list R1 $degeneration R2 $mirror_resistor] {
+    lassign $resistor($name) top x0 count length
+    place $cell $name [expr {($x0 + [segment_x $name [expr {$count - 1}]]) / 2}] \
+        [expr {$top - $length / 2}]
 }
-for {set i 20} {$i < 31} {incr i} {
-    if {$i % 2 == 0} {
-        join_heads $i [expr {$i + 1}] 0.64 0.8
-    } else {
-        join_heads $i [expr {$i + 1}] 26.2 26.36
+# joints alternate from the side of the first: R1's first segment leaves at the top
+# (source1) and its last at the bottom (source2), R2's first at the bottom (g3) and its
+# last at the top (g1)
+foreach {name first} {R1 bottom R2 top} {
+    set count [lindex $resistor($name) 2]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? $first : ($first eq "top" ? "bottom" : "top")}]
+        set y [head_y $name $end]
+        rect m1 [expr {[segment_x $name $i] - 0.23}] $y \
+            [expr {[segment_x $name [expr {$i + 1}]] + 0.23}] [expr {$y + 0.16}]
     }
 }
 
 # vss rail with substrate ties
 tie hvpsc hvpsd 0 $unit_width 27.4
 
-# row A: tail pair as ABBA fingers, enable switch beside it
+# row A: tail pair as ABBA fingers
 set row_a 31.2
 place $tail T 10 $row_a
-place $enable S1 24 $row_a
-# tail gates (nbias), enable gates top and bottom (on)
+# tail gates (nbias)
 rect m1 5.45 33.84 14.55 34.14
-rect m1 22.45 33.84 26.8 34.14
-rect m1 22.45 28.4 25.55 28.56
-# enable sources down to the rail
-foreach x {22.24 24 25.76} {
-    riser m2 $x 27.3 28.8
-    via 1 $x 27.4
-}
 track m3 1.2 14.76 29.3
 foreach x {5.24 14.76} { via 2 $x 29.3 }
 via 3 1.2 29.3
-track m3 7.62 24.88 30.1
-foreach x {7.62 12.38 23.12 24.88} { via 2 $x 30.1 }
+track m3 7.62 27.04 30.1
+foreach x {7.62 12.38 27.04} { via 2 $x 30.1 }
 track m3 10 19.82 30.9
 via 2 10 30.9
 via 3 19.82 30.9
 stack 8.6 33.99 1 4
 riser m4 8.6 33.9 $unit_height
-# enable gate to vdd
-via 1 26.6 33.99
-riser m2 26.6 33.9 46.1
+# Enable switch S1: one finger hanging from the vss rail between the resistors. Its
+# source (left strip) goes up to the rail, its drain (t) to the tail track and its gate
+# (on) to the vdd tie. Its lower end is over 20 um from the rail, so a tie strip runs
+# beside it.
+set enable_y 16.5
+place $enable S1 26.6 $enable_y
+set strip_top [expr {$enable_y + 9.8}]
+riser m2 26.16 $strip_top 27.5
+via 1 26.16 27.4
+riser m2 27.04 $strip_top 30.2
+rect m1 26.37 [expr {$enable_y + 10.045}] 26.83 [expr {$enable_y + 10.305}]
+via 1 26.6 [expr {$enable_y + 10.2}]
+riser m2 26.6 [expr {$enable_y + 10.1}] 46.1
 via 1 26.6 46.0
+rect hvpsd 25.05 6.0 25.35 27.4
+rect hvpsc 25.12 6.3 25.28 26.9
+rect m1 25.0 6.0 25.4 27.4
 
 # row B: input pair N1 N2 N2 N1
 set row_b 37.7
@@ -232,12 +240,25 @@ riser m2 22.44 43.8 46.1
 via 1 22.44 46.0
 tie hvnsc hvnsd 0 $unit_width 46.0
 
-# resistor ends: source1, source2 (R1), g3, g1 (R2)
-foreach {i bottom top} [list 0 26.3 36.5 19 26.3 37.2 20 26.2 42.21 31 26.2 44.79] {
-    set x $segment($i)
+# resistor ends at the top: source1 (R1) and g1 (R2) rise straight to their tracks
+foreach {name i top} {R1 0 36.5 R2 2 44.79} {
+    set x [segment_x $name $i]
+    set bottom [head_y $name top]
     rect m1 [expr {$x - 0.23}] $bottom [expr {$x + 0.23}] [expr {$bottom + 0.3}]
     stack $x [expr {$bottom + 0.15}] 1 4
     riser m4 $x [expr {$bottom + 0.05}] $top
+}
+# resistor ends at the bottom: source2 (R1) and g3 (R2) go along Metal2 to a riser
+# that climbs past the segments
+foreach {name i column top} {R1 4 19.82 37.2 R2 0 21.12 42.21} {
+    set x [segment_x $name $i]
+    set contact_top [expr {[head_y $name bottom] + 0.16}]
+    set y [expr {$contact_top - 0.15}]
+    rect m1 [expr {$x - 0.23}] [expr {$contact_top - 0.3}] [expr {$x + 0.23}] $contact_top
+    via 1 $x $y
+    track m2 [expr {min($x, $column)}] [expr {max($x, $column)}] $y
+    stack $column $y 2 4
+    riser m4 $column [expr {$y - 0.1}] $top
 }
 
 # port risers of the unit, in unit x

@@ -7,18 +7,20 @@ LU.b and wide-line spacing check, and `make -C layout plot` redraws doc/layout.p
 
 ![snoq_filter](../doc/layout.png)
 
-The cell is 345 um by 123 um. The five MIM units sit in a row on one vss bottom plate, a dummy
-at each end and C2 between C1a and C1b. Below them run the bus channel (va, vcm, lp, bp, nbias
-on Metal3) and the nine gm units, with the hold switches at the right end. Each gm unit is one
-subcell, 33 um by 47 um: the rppd segments at the bottom, then the tail and enable row, the
-input pair, and the pMOS row in its well. The input pair (N1 N2 N2 N1), the mirror fingers
-(P1 P2 P2 P1) and the tail fingers are common-centroid. Tie rails run through every unit, so no
-N+ area is further than 7 um from a tie.
+The cell is 345 um by 198 um; the resistors reach 75 um below its origin, the lower left of the
+gm units' rows. The five MIM units sit in a row on one vss bottom plate, a dummy at each end and
+C2 between C1a and C1b. Below them run the bus channel (va, vcm, lp, bp, nbias on Metal3) and the
+nine gm units, with the hold switches at the right end. Each gm unit is one subcell, 33 um by
+122 um: the rppd segments and the enable switch at the bottom, then the tail row, the input pair,
+and the pMOS row in its well. The input pair (N1 N2 N2 N1), the mirror fingers (P1 P2 P2 P1) and
+the tail fingers are common-centroid. S1 is one 20 um finger hanging from the vss rail, with a tie
+strip beside it. Tie rails run through every unit, so no N+ area is further than 7 um from a tie.
 
-R1 is 20 segments of 25.2 um and R2 12 segments of 25 um, joined head to head in Metal1. LVS
-merges them into 504 um and 300 um, as in the schematic. In simulation each extra pair of heads
-adds about 70 Ohm, so the drawn R1 and R2 come out 1.0% above a single resistor of the same
-length.
+R1 is 5 segments of 100.8 um and R2 3 segments of 100 um, joined head to head in Metal1; the bottom
+end of each runs along Metal2 to a Metal4 riser up to its row. LVS merges them into 504 um and 300 um,
+as in the schematic. In simulation each joint adds two heads of 70 Ohm, so at tt the drawn R1 is
+256.6 kOhm and R2 152.8 kOhm, 0.22% and 0.18% above a single resistor of the same length. The
+extracted cell has 72 rppd, 170 MOS fingers and 5 MIM units, 1768 equations in benches/filter.sp.
 
 | Pin | Metal | Where |
 |---|---|---|
