@@ -7,7 +7,7 @@ LU.b and wide-line spacing check, and `make -C layout plot` redraws doc/layout.p
 
 ![snoq_filter](../doc/layout.png)
 
-The cell is 345 um by 198 um; the resistors reach 75 um below its origin, the lower left of the
+The cell is 345 um by 198 um. The resistors reach 75 um below its origin, the lower left of the
 gm units' rows. The five MIM units sit in a row on one vss bottom plate, a dummy at each end and
 C2 between C1a and C1b. Below them run the bus channel (va, vcm, lp, bp, nbias on Metal3) and the
 nine gm units, with the hold switches at the right end. Each gm unit is one subcell, 33 um by
@@ -16,7 +16,7 @@ and the pMOS row in its well. The input pair (N1 N2 N2 N1), the mirror fingers (
 the tail fingers are common-centroid. S1 is one 20 um finger hanging from the vss rail, with a tie
 strip beside it. Tie rails run through every unit, so no N+ area is further than 7 um from a tie.
 
-R1 is 5 segments of 100.8 um and R2 3 segments of 100 um, joined head to head in Metal1; the bottom
+R1 is 5 segments of 100.8 um and R2 3 segments of 100 um, joined head to head in Metal1. The bottom
 end of each runs along Metal2 to a Metal4 riser up to its row. LVS merges them into 504 um and 300 um,
 as in the schematic. In simulation each joint adds two heads of 70 Ohm, so at tt the drawn R1 is
 256.6 kOhm and R2 152.8 kOhm, 0.22% and 0.18% above a single resistor of the same length. The
