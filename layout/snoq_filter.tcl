@@ -82,8 +82,8 @@ set switch_n [generate sg13_hv_nmos w 2 l 0.45 nf 1 {*}$strips]
 set inverter_p [generate sg13_hv_pmos w 2 l 0.45 nf 1 {*}$strips]
 set switch_p [generate sg13_hv_pmos w 2 l 0.45 nf 2 {*}$strips]
 # 'bar 0' keeps square contacts on the heads (CntB.h1)
-set degeneration [generate rppd w 0.5 l 100.8 nx 5 guard 0 bar 0 vias 0]
-set mirror_resistor [generate rppd w 0.5 l 100 nx 3 guard 0 bar 0 vias 0]
+set degeneration [generate rppd w 0.5 l 126 nx 2 guard 0 bar 0 vias 0]
+set mirror_resistor [generate rppd w 0.5 l 75 nx 4 guard 0 bar 0 vias 0]
 # the generator limits cap_cmim to 30 um unless told otherwise
 set capacitor [generate cap_cmim w 66.8 l 66.8 wmax 70 lmax 70]
 
@@ -94,36 +94,34 @@ box values 0 0 0 0
 set unit_width 33.0
 set unit_height 47.0
 
-# resistor segments: R1 is 5 x 100.8 um, R2 3 x 100 um, joined head to head. Their top
-# heads stay just under the vss rail and they reach down below y = 0, so the rows above
-# keep their places. A segment's head contact spans 0.2 to 0.36 um beyond its body.
-set segment_pitch 0.98
-# top of the body, x of the first segment, segments, length
-set resistor(R1) {26.1 1.2 5 100.8}
-set resistor(R2) {26.0 29.94 3 100.0}
+# resistor segments: R1 is 4 x 126 um in two pairs, R2 4 x 75 um, joined head to head.
+# With an even count both ends of each come up just under the vss rail, below the
+# tracks they join. A segment's head contact spans 0.2 to 0.36 um beyond its body.
+# source1 rises inside its own tracks, and source2 keeps 1.8 um from the g3 riser.
+# top of the body, length, x of each segment
+set resistor(R1) {26.1 126.0 {5.7 6.68 18.32 19.3}}
+set resistor(R2) {26.0 75.0 {21.12 22.1 23.08 24.06}}
 proc segment_x {name i} {
-    global resistor segment_pitch
-    return [expr {[lindex $resistor($name) 1] + $segment_pitch * $i}]
+    global resistor
+    return [lindex $resistor($name) 2 $i]
 }
 # y of a segment end's head contact, lower edge
 proc head_y {name end} {
     global resistor
-    lassign $resistor($name) top x0 count length
+    lassign $resistor($name) top length
     return [expr {$end eq "top" ? $top + 0.2 : $top - $length - 0.36}]
 }
-foreach {name cell} [list R1 $degeneration R2 $mirror_resistor] {
-    lassign $resistor($name) top x0 count length
-    place $cell $name [expr {($x0 + [segment_x $name [expr {$count - 1}]]) / 2}] \
+foreach {instance name cell first last} [list R1a R1 $degeneration 0 1 R1b R1 $degeneration 2 3 \
+        R2 R2 $mirror_resistor 0 3] {
+    lassign $resistor($name) top length
+    place $cell $instance [expr {([segment_x $name $first] + [segment_x $name $last]) / 2}] \
         [expr {$top - $length / 2}]
 }
-# joints alternate from the side of the first: R1's first segment leaves at the top
-# (source1) and its last at the bottom (source2), R2's first at the bottom (g3) and its
-# last at the top (g1)
-foreach {name first} {R1 bottom R2 top} {
-    set count [lindex $resistor($name) 2]
+# joints alternate bottom, top, bottom, so the first and last segments leave at the top
+foreach name {R1 R2} {
+    set count [llength [lindex $resistor($name) 2]]
     for {set i 0} {$i < $count - 1} {incr i} {
-        set end [expr {$i % 2 == 0 ? $first : ($first eq "top" ? "bottom" : "top")}]
-        set y [head_y $name $end]
+        set y [head_y $name [expr {$i % 2 == 0 ? "bottom" : "top"}]]
         rect m1 [expr {[segment_x $name $i] - 0.23}] $y \
             [expr {[segment_x $name [expr {$i + 1}]] + 0.23}] [expr {$y + 0.16}]
     }
@@ -137,17 +135,17 @@ set row_a 31.2
 place $tail T 10 $row_a
 # tail gates (nbias)
 rect m1 5.45 33.84 14.55 34.14
-track m3 1.2 14.76 29.3
+track m3 5.24 14.76 29.3
 foreach x {5.24 14.76} { via 2 $x 29.3 }
-via 3 1.2 29.3
+via 3 5.7 29.3
 track m3 7.62 27.04 30.1
 foreach x {7.62 12.38 27.04} { via 2 $x 30.1 }
-track m3 10 19.82 30.9
+track m3 10 19.3 30.9
 via 2 10 30.9
-via 3 19.82 30.9
+via 3 19.3 30.9
 stack 8.6 33.99 1 4
 riser m4 8.6 33.9 $unit_height
-# Enable switch S1: one finger hanging from the vss rail between the resistors. Its
+# Enable switch S1: one finger hanging from the vss rail right of R2. Its
 # source (left strip) goes up to the rail, its drain (t) to the tail track and its gate
 # (on) to the vdd tie. Its lower end is over 20 um from the rail, so a tie strip runs
 # beside it.
@@ -171,19 +169,20 @@ place $input_finger N1a 3.55 $row_b
 place $input_finger N2a 7.85 $row_b
 place $input_finger N2b 12.15 $row_b
 place $input_finger N1b 16.45 $row_b
-track m3 1.2 18.14 36.4
-foreach x {5.24 18.14} { via 2 $x 36.4 }
-via 3 1.2 36.4
-track m3 9.54 19.82 37.1
-foreach x {9.54 13.84} { via 2 $x 37.1 }
-via 3 19.82 37.1
-track m3 6.16 15.6 37.8
-foreach x {6.16 10.46} { via 2 $x 37.8 }
-via 3 15.6 37.8
-riser m4 15.6 37.7 $unit_height
-track m3 1.86 21.12 38.5
-foreach x {1.86 14.76} { via 2 $x 38.5 }
-via 3 21.12 38.5
+# four tracks spread over the whole strips keep g3 further from out and source2
+track m3 5.24 18.14 36.3
+foreach x {5.24 18.14} { via 2 $x 36.3 }
+via 3 5.7 36.3
+track m3 9.54 19.3 37.25
+foreach x {9.54 13.84} { via 2 $x 37.25 }
+via 3 19.3 37.25
+track m3 6.16 15.6 38.2
+foreach x {6.16 10.46} { via 2 $x 38.2 }
+via 3 15.6 38.2
+riser m4 15.6 38.1 $unit_height
+track m3 1.86 21.12 39.15
+foreach x {1.86 14.76} { via 2 $x 39.15 }
+via 3 21.12 39.15
 # inp on the lower gate contacts of N1, inn on the upper ones of N2
 foreach x {3.55 16.45} {
     rect m1 [expr {$x - 0.2}] 35.35 [expr {$x + 0.2}] 35.81
@@ -212,22 +211,22 @@ stack 1.5 42.11 1 3
 stack 17.1 42.11 1 3
 track m3 1.5 21.12 42.11
 via 3 21.12 42.11
-# a1, out and a2
-track m3 2.2 14.76 42.7
-foreach x {2.2 5.24 14.76} { via 2 $x 42.7 }
-track m3 15.6 19.18 42.7
-foreach x {16.42 19.18} { via 2 $x 42.7 }
-via 3 15.6 42.7
-track m3 10 17.8 43.4
-foreach x {10 17.8} { via 2 $x 43.4 }
+# a1, out and a2, kept up from the g3 track
+track m3 2.2 14.76 43.1
+foreach x {2.2 5.24 14.76} { via 2 $x 43.1 }
+track m3 15.6 19.18 43.1
+foreach x {16.42 19.18} { via 2 $x 43.1 }
+via 3 15.6 43.1
+track m3 10 17.8 43.85
+foreach x {10 17.8} { via 2 $x 43.85 }
 # g1: mirror gates, cascode drains P3, pull-up drain
 rect m1 5.45 44.54 14.55 44.84
 stack 9.0 44.69 1 3
 foreach x {0.82 3.58} { riser m2 $x 44.3 44.84 }
 riser m2 21.56 43.8 44.84
-track m3 0.82 31.9 44.69
+track m3 0.82 24.06 44.69
 foreach x {0.82 3.58 21.56} { via 2 $x 44.69 }
-via 3 31.9 44.69
+via 3 24.06 44.69
 # pull-up gate to vdd, its lower contact padded for area
 rect m1 21.8 44.04 22.2 45.9
 rect m1 21.77 42.46 22.23 42.76
@@ -240,25 +239,13 @@ riser m2 22.44 43.8 46.1
 via 1 22.44 46.0
 tie hvnsc hvnsd 0 $unit_width 46.0
 
-# resistor ends at the top: source1 (R1) and g1 (R2) rise straight to their tracks
-foreach {name i top} {R1 0 36.5 R2 2 44.79} {
+# resistor ends rise straight to their tracks: source1, source2 (R1), g3, g1 (R2)
+foreach {name i top} {R1 0 36.4 R1 3 37.35 R2 0 42.21 R2 3 44.79} {
     set x [segment_x $name $i]
     set bottom [head_y $name top]
     rect m1 [expr {$x - 0.23}] $bottom [expr {$x + 0.23}] [expr {$bottom + 0.3}]
     stack $x [expr {$bottom + 0.15}] 1 4
     riser m4 $x [expr {$bottom + 0.05}] $top
-}
-# resistor ends at the bottom: source2 (R1) and g3 (R2) go along Metal2 to a riser
-# that climbs past the segments
-foreach {name i column top} {R1 4 19.82 37.2 R2 0 21.12 42.21} {
-    set x [segment_x $name $i]
-    set contact_top [expr {[head_y $name bottom] + 0.16}]
-    set y [expr {$contact_top - 0.15}]
-    rect m1 [expr {$x - 0.23}] [expr {$contact_top - 0.3}] [expr {$x + 0.23}] $contact_top
-    via 1 $x $y
-    track m2 [expr {min($x, $column)}] [expr {max($x, $column)}] $y
-    stack $column $y 2 4
-    riser m4 $column [expr {$y - 0.1}] $top
 }
 
 # port risers of the unit, in unit x
