@@ -142,10 +142,21 @@ Op-amps held off at -40 C and 3.6 V
    vcm follower, whose pull-down was already a 200 um pair, also got the second pbias unit.
 
 Extracted filter slows every run
-   The extracted filter has 197 MOS, 288 rppd segments and 2784 capacitors. osc at tt, code 15 took 3.0 s
-   of CPU per simulated microsecond with it against 1.3 s with the schematic, so every bench with it would
-   take CI past its 60 minutes. The benches keep the schematic with stand-in wire loads, and the extracted
-   cell is run outside CI (see the README).
+   The first drawing had 197 MOS fingers, 288 rppd segments and 2784 capacitors, 3469 equations in the
+   filter bench against 852 for the schematic. The cost follows the devices, not the capacitors, and each
+   rppd segment adds about seven equations. R1 is now drawn as 4 segments of 126 um and R2 as 4 of 75 um,
+   and the enable switch as one 20 um finger, so the cell extracts to 72 rppd, 170 MOS and 1089
+   capacitors, 1768 equations. Side by side in one run (osc, tt, code 15, both on one core each), the
+   whole circuit took 0.74 s of CPU per simulated microsecond with the extracted filter and 0.63 s with
+   the schematic, 1.17 times. Every bench now simulates the extracted cell.
+
+Resistor ends routed across the unit
+   Drawn as 5 and 3 segments, R1 and R2 each had one end at the far end of the unit, and source2 and g3
+   ran up 75 um of Metal2 and Metal4. g3 went from 10.4 fF to 19.0 fF, and g3 sees R2 as well as the
+   mirror diode, so the mirror delay of every filter unit grew by about 1 ns. gm3's lag acts on (1 + K) lp,
+   so at ff_hot, code 15 the settled vctl rose from 1.46 V to 2.03 V, where the damping has saturated,
+   and the envelope settled 169 us after enable. With even segment counts every end sits at its row,
+   g3 carries 8.9 fF, and the same run settles at 50 us with vctl at 1.38 V.
 
 Nets coupled in the drawn filter
    The first drawing ran the nbias bus beside va, which gave 27 fF between them, so the va swing coupled
