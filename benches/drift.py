@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGET_KHZ = 500.0
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
-STOP_US = 50
+LIMIT_US = 150
 EXTREMES = [(-40.0, 2.7), (-40.0, 3.6), (125.0, 2.7), (125.0, 3.6)]
 MIN_AMPLITUDE_V = 0.1
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -21,6 +21,41 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 class RunError(Exception):
     pass
+
+
+# the stop rule of span.sp
+STEADY = f"""stop when time > 30u
+tran 10n {LIMIT_US}u 0 10n uic
+let check = 30u
+let limit = {LIMIT_US}u
+let steady = 0
+while check < limit
+  * first time release is high
+  let up = v(xdut.release) gt 1.2
+  let released = vecmin(time*up + (1 - up))
+  let w10 = check - 10u
+  if w10 > released + 2u
+    meas tran middle avg v(out_lp) from=$&w10 to=$&check
+    meas tran period trig v(out_lp) val=$&middle rise=1 from=$&w10 targ v(out_lp) val=$&middle rise=2 from=$&w10
+    * nine rising crossings
+    let from = check - 9.4*period
+    if from > released + 2u
+      meas tran first trig v(out_lp) val=$&middle rise=1 from=$&from targ v(out_lp) val=$&middle rise=5 from=$&from
+      meas tran second trig v(out_lp) val=$&middle rise=5 from=$&from targ v(out_lp) val=$&middle rise=9 from=$&from
+      if abs(first - second) < 5e-4*second
+        let steady = 1
+        break
+      end
+    end
+  end
+  delete all
+  let check = check + 2u
+  stop when time > $&check
+  resume
+end
+let stopped_us = check*1e6
+echo "stop_us = $&stopped_us"
+""".splitlines()
 
 
 def harness():
@@ -59,21 +94,26 @@ def simulate(folder, header, netlist, code, temp, vdd):
         f".include {netlist}",
         harness(),
         "Vref vref_source 0 1.2",
-        ".save v(out_lp)",
+        ".save v(out_lp) v(xdut.release)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames=false",
-        f"tran 10n {STOP_US}u 0 10n uic",
-        f"wrdata {wave.name} v(out_lp)",
+        *STEADY,
+        "if steady = 1",
+        f"  wrdata {wave.name} v(out_lp)",
+        "end",
         ".endc",
         ".end",
     ])
     path = folder / f"{name}.sp"
     path.write_text(deck + "\n")
+    wave.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
         raise RunError(f"{name}: ngspice failed, see {name}.log")
+    if not wave.is_file():
+        raise RunError(f"{name}: fo not steady by {LIMIT_US} us, see {name}.log")
     time, columns = measure.read_columns(str(wave), ["out_lp"])
     lp = columns["out_lp"]
     start, end = measure.cycle_window(time, lp, 8)

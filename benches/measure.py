@@ -230,7 +230,7 @@ def main(argv):
         if argv[:1] == ["osc"]:
             emit(osc_figures(os.path.join(folder, "osc.txt")))
         elif argv[:1] == ["span"]:
-            emit(span_figures(os.path.join(folder, "span_low.txt"), os.path.join(folder, "span_high.txt")))
+            emit(span_figures(os.path.join(folder, "span_code0.txt"), os.path.join(folder, "span_code15.txt")))
         elif argv[:1] == ["agcstep"] and len(argv) == 2:
             emit(agcstep_figures(os.path.join(folder, "agcstep.txt"), float(argv[1])))
         elif argv[:1] == ["codechange"] and len(argv) == 2:

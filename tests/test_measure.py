@@ -23,8 +23,8 @@ def osc_cases():
         return tomllib.load(handle)["case"]
 
 
-def write_osc(path, case):
-    time = np.arange(0, STOP_S, STEP_S)
+def write_osc(path, case, stop=STOP_S):
+    time = np.arange(0, stop, STEP_S)
     w = 2 * math.pi * case["fo_khz"] * 1e3
     running = np.clip(time - ENABLE_S, 0, None)
     grow = np.where(time > ENABLE_S, 1 - np.exp(-running / (case["tau_us"] * 1e-6)), 0)
@@ -63,6 +63,19 @@ def test_osc_known_answers(tmp_path, case):
     rise = math.exp(-(STOP_S - ENABLE_S - span_s) / (case["tau_us"] * 1e-6)) * (1 - math.exp(-span_s / (case["tau_us"] * 1e-6)))
     for change in figures["envelope_change_pct"]:
         assert change == pytest.approx(100 * rise / growth, abs=0.05 + 0.2 * 100 * rise)
+
+
+@pytest.mark.parametrize("case", osc_cases(), ids=lambda case: case["name"])
+def test_measured_cycles_lie_in_the_still_span(tmp_path, case):
+    # osc.sp stops at any phase once the envelope was still over the last 20 us or nine periods
+    period_s = 1e-3 / case["fo_khz"]
+    for phase in (0, 0.25, 0.5, 0.75):
+        path = tmp_path / "osc.txt"
+        write_osc(path, case, STOP_S + phase * period_s)
+        time, wave = measure.read_columns(str(path), ["out_lp", "out_bp", "en", "idd", "vctl"])
+        start, end = measure.cycle_window(time, wave["out_lp"], 8)
+        assert start >= time[-1] - max(20e-6, 9 * period_s)
+        assert end - start == pytest.approx(8 * period_s, rel=2e-3)
 
 
 def test_amplitudes_keep_their_order(tmp_path):
@@ -134,6 +147,8 @@ def test_nan_fails(tmp_path):
 def test_command_line_fails_without_waveform(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["osc"]) == 1
+    # span.sp writes no waveform for a run whose fo never became steady
+    assert measure.main(["span"]) == 1
     assert capsys.readouterr().out == ""
     assert measure.main(["nothing"]) == 1
 
