@@ -14,8 +14,9 @@ set wr_vecnames=false
 * inside that still span. 250 us is the end of any run, so an envelope that never settles is
 * written out and fails its row. An output that does not oscillate at 40 us fails the period
 * measure, which voids the run.
-* Steps of up to 20 ns read fo 0.03 to 0.26% below 10 ns (gear's integration error), with
-* the amplitude, THD and quadrature unchanged. 25 ns reads fo up to 0.44% low.
+* Steps of up to 20 ns read fo 0.03 to 0.26% below 10 ns (gear's integration error), the
+* amplitude within 0.2 mV, THD within 0.007% and quadrature within 0.02 deg. 25 ns reads fo
+* up to 0.44% low.
 let check = 40u
 let limit = 250u
 stop when time > 40u

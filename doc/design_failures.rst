@@ -154,7 +154,12 @@ Nets coupled in the drawn filter
 
 Starts stopped with 20 ns steps
    With the maximum step at 20 ns, 12 to 16 of 56 starts stopped with "timestep too small" in the first
-   microseconds after enable. The benches keep 10 ns.
+   microseconds after enable. These were the fast logic edges above. Since the enable pin, senseb and
+   release are slewed, the first 30 us from enable complete in all 80 starts at 20 ns and again at 25 ns,
+   with the drawn filter extracted (every code at tt, ss_cold and ff_hot, and the 16 mismatch samples at
+   codes 0 and 15). osc now steps at up to 20 ns, which reads fo 0.03 to 0.26% below 10 ns and moves the
+   amplitude by at most 0.2 mV, THD by 0.007% and quadrature by 0.017 deg. 25 ns reads fo up to 0.44% low
+   and is not used. span and drift judge fo alone and keep 10 ns.
 
 Delayed integrator release
    Letting the integrator go 2 us after release, so that the kick settled first, shortened the tail of the
@@ -212,11 +217,25 @@ make crossings stopped after its first corner
 
 drift run too short after the slewing
    With release about 2 us later, the trim run at ss_cold, code 0 (273 kHz) found only 7 rising crossings
-   in its 45 us and gave no figure. The drift runs last 50 us.
+   in its 45 us and gave no figure. The drift runs lasted 50 us, and now run until fo is steady.
 
 span too short at ss_cold
    Shortened to 45 us a run to save CPU, span found only 8 rising crossings at ss_cold, code 0 (275 kHz)
-   and gave no figure. It runs 60 us again.
+   and gave no figure. It ran 60 us again, and now runs until fo is steady.
+
+Sign-off over its CPU budget
+   The sign-off took 4.75 CPU-hours in CI against about 3.5, 3.7 of them in the 80 osc runs at 10 ns steps.
+   osc now steps at up to 20 ns and stops once its envelope has been still over the span it measures. span
+   and drift stop once two successive four-period windows agree on fo within 0.05%, which keeps fo within
+   0.055% of the fixed 60 and 50 us runs. Run one after the other here with -j 3, the sign-off took 1.45
+   CPU-hours against 2.37 for the benches before, with every row as it was, which scales to about 2.9 in CI.
+
+osc stopped on a coarse envelope
+   Stopped as soon as the envelope was still, without the eight periods after, osc read the amplitude 0.26
+   to 0.70 mV low and the settled figure at up to 0.71%, with the drawn filter. The deck took the envelope
+   as the swing of four 5 us windows, which moves less than the envelope taken period by period, and the
+   envelope still crept by 0.4 to 0.7% over 20 us when those windows first agreed within 0.5%. osc now
+   reads the envelope period by period over the span that measure.py measures.
 
 Blocks
 ------

@@ -153,8 +153,10 @@ unchanged blocks gave the same figures. Findings 21 to 28 rest on the reviewer's
      - CI time is over its budget, cold runs are slow, drift runs four ngspice in one folder.
      - CI time
      - Cold drift runs start from uic, osc stops once settled, drift runs one ngspice at a time.
-     - The CI wall time and CPU hours are in the README. The CPU is still over 3.5 hours (pending). Every
-       bench now runs KLU, which takes stab at ss_cold from about 40 minutes to under 2 (failure notes).
+     - The CI wall time and CPU hours are in the README. The CPU is still over 3.5 hours (pending). With osc at
+       20 ns steps and the runs that stop once settled or steady, a sign-off run here took 1.45 CPU-hours
+       against 2.37 before. Every bench now runs KLU, which takes stab at ss_cold from about 40 minutes to
+       under 2 (failure notes).
    * - 20
      - stab judges copies of the circuit.
      - a row can pass on a false circuit

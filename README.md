@@ -121,6 +121,18 @@ time on this machine's 8 cores and 4.75 CPU-hours (user and system time of all i
 model row. osc takes 3.7 of those hours (80 runs). On a 2-core machine that CPU would take about 2.4 hours,
 past the 2 hours that CI may take there, so `signoff/pending` keeps the CPU row.
 
+On commit 24ae949 osc steps at up to 20 ns and stops once its envelope has been still over the span it
+measures, and span and drift stop once fo is steady. Run one after the other on this machine with `-j 3`,
+beside other work, `signoff run signoff/snoq.toml` took 1.45 CPU-hours on that commit and 2.37 on commit
+ddfa818, and both met every row but the model row (schematic). Scaled by that ratio, CI would take about 2.9 CPU-hours. CI
+has not run it yet.
+
+| Bench | Change | Figures against the benches before | CPU |
+|---|---|---|---|
+| osc | 20 ns steps, stops once still | fo 0.03 to 0.26% lower, amplitude within 0.55 mV, THD within 0.007%, quadrature within 0.015 deg | 46% less |
+| span | stops once fo is steady | fo within 0.055%, ratio within 0.07% | 30% less |
+| drift | stops once fo is steady | fo within 0.05%, trim and drift within 0.03 points | 18% less |
+
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every
