@@ -213,6 +213,51 @@ Amplitude spread under mismatch, three attempts
       yet. The vref step also changed: agcstep reads 13.3% at tt, code 0 (4.5% before) and 16.6% at
       ss_cold, code 0 (24.8% before), so the agc_stability row is now met at every corner.
 
+Envelope tail after release, three attempts
+   osc runs stop 85 to 135 us after enable (drawn filter extracted, codes 0 and 15 at the three corners),
+   against about 80 us planned. The envelope is still moving 30 us after release.
+
+   1. A preset switched with the code. On the schematic with the stand-in wires the settled damping fell
+      with the code at tt and ss_cold and rose at ff_hot, and with the filter extracted the settled vctl
+      at code 0 is 1.128 to 1.144 V at the three corners but 1.043 (ss_cold), 1.100 (tt) and 1.384 V
+      (ff_hot) at code 15. What is left follows the passive corner: the lead is rppd times MIM, the va pole
+      rppd times MOS capacitance, about 3 ns apart at the corners, times K. A code weight adds the same
+      term at every corner, so none was built. Its best value would have moved the worst error from 0.77
+      to 0.60 uS.
+   2. A fast gear, three times the detector's gain and a third of the zero resistor for about 12 us
+      after release. Its review (in the design review) found that the replica's flip mirror puts about
+      0.3 pC into the integrator at each gear edge, 0.44 to 0.49 uS of damping, and that the loop's own
+      mode, which decays in 13 to 16 us, keeps the envelope moving past 41 us after release at any gear
+      ratio from 2 to 4 and any window from 12 to 30 us. Not built.
+   3. The state of the detector at release, found by saving the inner nodes at tt, code 15. Until
+      release out_bp sits 200 mV above vcm with bp at the kick, and the mean that the rectifier reads
+      against was still charging (1.43 V against out_bp's 1.60 V), so one half-wave mirror was cut off and
+      the detector read about half for 2 us after release. The replica's flip mirror (2u/80u PMOS) still
+      read 14% low at release. vctl fell 0.27 V below the preset within 3 us and the envelope rose 8%,
+      then dipped 8%. In a branch the rectifier's input and its mean were held at vcm until release, the
+      flip mirror was made 2u/40u and the integrator was let go about 3 us after release, so that the
+      rectifier's first periods do not reach it. The dip at release went away, and what was left of the
+      envelope's excursion was the preset error alone: +2 to -4% at code 0, -19% (ss_cold) and +30%
+      (ff_hot) at code 15. With the offset sink at 1.08 uA the runs stopped 60 to 125 us after enable.
+      agcstep then read 38.8% (tt, code 0) and 48.5% (ss_cold, code 0), because the start had settled
+      before the step and the measure no longer gained from a rising envelope, and at ff_hot, code 15 the
+      start had not settled at 60 us and agcstep gave no figure. Not merged.
+
+   The run length stays in the pending list. The loop's step response is the subject of the next note.
+
+agcstep read against an unsettled start
+   agcstep steps vref at 60 us and takes the overshoot against the mean of the eight periods before the
+   step and the last eight of a 140 us run. Where the start is still moving at 60 us, or the envelope
+   still creeps at 140 us, the figure depends on those two snapshots as much as on the loop. On the
+   branch of attempt 3 above, with the start settled, the first peak after the step at tt, code 0 was
+   225.4 mV against 200.9 mV before and about 219 to 220 mV at the end, about 28%, where the envelope
+   model of the loop with both ripple poles gives 20.6% at 5 uS/V and 25.0% at 3.3 uS/V. At code 0 the
+   resonator keeps a third of its energy in C2, so the envelope moves 1.5 times slower than 2 C1 alone
+   gives and the loop crosses over lower. Raising the zero resistor by 1.5 with a third less Cp, or
+   doubling it with 0.7 of Ci and half of Cp, made the envelope ring at about 50 kHz. Doubling Ci read
+   16.1 to 27.8% at code 0 with a run that stopped once still after the step, which stopped during the
+   creep and is no better a figure. Not mended yet.
+
 stab at ss_cold ran past its time
    The merged stab bench breaks 13 loops, and each ac analysis redoes the operating point of the whole
    reference, chain and integrator network. At -40 C each of those took 80 to 160 s with the sparse
