@@ -148,7 +148,8 @@ Extracted filter slows every run
    and the enable switch as one 20 um finger, so the cell extracts to 72 rppd, 170 MOS and 1089
    capacitors, 1768 equations. Side by side in one run (osc, tt, code 15, both on one core each), the
    whole circuit took 0.74 s of CPU per simulated microsecond with the extracted filter and 0.63 s with
-   the schematic, 1.17 times. Every bench now simulates the extracted cell.
+   the schematic at 10 ns steps, 1.17 times, and 0.43 against 0.34 s at 20 ns, 1.26 times. Every bench now
+   simulates the extracted cell.
 
 Resistor ends routed across the unit
    Drawn as 5 and 3 segments, R1 and R2 each had one end at the far end of the unit, and source2 and g3
@@ -284,7 +285,8 @@ Sign-off over its CPU budget
    osc now steps at up to 20 ns and stops once its envelope has been still over the span it measures. span
    and drift stop once two successive four-period windows agree on fo within 0.05%, which keeps fo within
    0.055% of the fixed 60 and 50 us runs. Run one after the other here with -j 3, the sign-off took 1.45
-   CPU-hours against 2.37 for the benches before, with every row as it was, which scales to about 2.9 in CI.
+   CPU-hours against 2.37 for the benches before, with every row as it was (schematic). The CI run of commit
+   e013863, with the filter extracted as well, took 1.64 CPU-hours and 12.6 minutes on 8 cores.
 
 osc stopped on a coarse envelope
    Stopped as soon as the envelope was still, without the eight periods after, osc read the amplitude 0.26

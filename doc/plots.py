@@ -36,7 +36,7 @@ def plot_fo(spec_folder, output):
     axis.plot(code, 320 * np.sqrt((4 + code) / 4), "k:", label="ideal from 320 kHz")
     axis.set_xlabel("code")
     axis.set_ylabel("fo (kHz)")
-    axis.set_title("fo against code, schematic", fontsize=10)
+    axis.set_title("fo against code, filter extracted", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()

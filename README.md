@@ -7,10 +7,9 @@ through an external VDTA of gain K = (2 + code)/2, so fo = sqrt(1 + K) w0, and t
 through its own fixed transconductor, so the condition of oscillation does not move with the code.
 
 Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim in `cells/`. The filter cell
-snoq_filter is drawn in Magic from the kit's device generators (`layout/`) and passes DRC and LVS in its own
-sign-off. The sign-off benches still simulate the filter's schematic with stand-in wire loads, because the
-extracted cell takes 2.3 times the CPU of a run. osc with the extracted filter was run outside CI (below). The
-other blocks are schematics with the kit's junction areas and estimated wire loads.
+snoq_filter is drawn in Magic from the kit's device generators (`layout/`), passes DRC and LVS in its own
+sign-off, and every bench of the sign-off simulates it extracted (capacitance only). The other blocks are
+schematics with the kit's junction areas and estimated wire loads.
 
 ![snoq_filter layout](doc/layout.png)
 
@@ -60,78 +59,78 @@ simulator's time steps (see the failure notes).
 
 ## Results
 
-The figures below come from the sign-off run of `make test` in the `.ci/run` of commit 6e90bba
-(`signoff run signoff/snoq.toml`), all from the schematic with the filter's stand-in wire loads. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V and
--40 C with worst-case passives, ff_hot is ff, 3.6 V and 125 C with best-case passives. The run ends SIGNOFF
-OPEN, and everything it did not meet stands in `signoff/pending`, which CI prints. The filter cell's own
-sign-off (`signoff run signoff/snoq_filter.toml`) ends SIGNOFF PASS: zero DRC errors, an LVS match, its f0
-row and the layout fault caught.
+The figures below come from the sign-off run of `make test` in the `.ci/run` of commit e013863 (`signoff run
+signoff/snoq.toml`), with the filter extracted and every other block as its schematic. signoff's own table
+says "on the schematic" for every row, since most blocks are schematics. Its notes list the blocks
+simulated from their netlist, and snoq_filter is not among them. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V
+and -40 C with worst-case passives, ff_hot is ff, 3.6 V and 125 C with best-case passives. The run ends
+SIGNOFF OPEN, and everything it did not meet stands in `signoff/pending`, which CI prints. The filter cell's
+own sign-off (`signoff run signoff/snoq_filter.toml`) ends SIGNOFF PASS: zero DRC errors, an LVS match, its
+f0 row and the layout fault caught.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| fo_code0 | 304 to 336 kHz | 330.1 kHz | osc, tt, code 0 | met |
-| fo_code15 | 662 to 732 kHz | 694.6 kHz | osc, tt, code 15 | met |
-| span | at least 1.8 | 2.104 (tt), 2.111 (ss_cold), 2.088 (ff_hot) | span | met |
-| startup | at most 100 us | 15.1 to 55.2 us | osc, codes 0 and 15 | met |
-| quadrature | 88 to 92 deg | 89.83 to 90.91 deg | osc, codes 0 and 15 | met |
-| quadrature_mismatch | 88 to 92 deg | 89.70 to 91.09 deg | osc, tt, 16 samples, codes 0 and 15 | met |
-| thd | at most 1.5% | 0.078 to 0.184% | osc, codes 0 and 15 | met |
-| thd_stretch | at most 0.5% | 0.100% (code 0), 0.129% (code 15) | osc, tt | met |
-| amplitude | 170 to 230 mV | 189.7 to 201.9 mV | osc, every code | met |
-| amplitude_mismatch (ours) | 170 to 230 mV | 183.7 to 211.0 mV | osc, tt, 16 samples, codes 0 and 15 | met |
-| settled (ours) | at most 1% | 0.19 to 0.47% | osc, every code | met |
-| settled_mismatch (ours) | at most 1% | 0.07 to 0.47% | osc, tt, 16 samples | met |
+| fo_code0 | 304 to 336 kHz | 328.7 kHz | osc, tt, code 0 | met |
+| fo_code15 | 662 to 732 kHz | 690.3 kHz | osc, tt, code 15 | met |
+| span | at least 1.8 | 2.102 (tt), 2.112 (ss_cold), 2.084 (ff_hot) | span | met |
+| startup | at most 100 us | 12.8 to 49.0 us | osc, codes 0 and 15 | met |
+| quadrature | 88 to 92 deg | 89.91 to 91.04 deg | osc, codes 0 and 15 | met |
+| quadrature_mismatch | 88 to 92 deg | 89.80 to 91.23 deg | osc, tt, 16 samples, codes 0 and 15 | met |
+| thd | at most 1.5% | 0.085 to 0.198% | osc, codes 0 and 15 | met |
+| thd_stretch | at most 0.5% | 0.101% (code 0), 0.152% (code 15) | osc, tt | met |
+| amplitude | 170 to 230 mV | 189.3 to 202.0 mV | osc, every code | met |
+| amplitude_mismatch (ours) | 170 to 230 mV | 184.7 to 210.2 mV | osc, tt, 16 samples, codes 0 and 15 | met |
+| settled (ours) | at most 1% | 0.21 to 0.58% | osc, every code | met |
+| settled_mismatch (ours) | at most 1% | 0.25 to 0.59% | osc, tt, 16 samples | met |
 | detector_offset (ours) | at most 3 mV sigma | 1.54 mV sigma | detector, tt, 30 samples | met |
-| supply_current | at most 500 uA | 270.9 to 330.7 uA | osc, tt, every code | met |
-| stability | at least 45 deg | 57.8 (tt), 62.6 (ss_cold), 58.5 deg (ff_hot) | stab, 13 loops | met |
-| agc_stability | at most 20% | 13.3 and 1.8% (tt), 16.6 and 15.1% (ss_cold), 2.6 and 1.5% (ff_hot) | agcstep, codes 0 and 15 | met |
+| supply_current | at most 500 uA | 270.9 to 330.8 uA | osc, tt, every code | met |
+| stability | at least 45 deg | 57.6 (tt), 58.4 deg (ff_hot), no figure at ss_cold | stab, 13 loops | open, the operating point fails at ss_cold |
+| agc_stability | at most 20% | 31.0 and 12.9% (tt), 36.5 and 51.9% (ss_cold), 10.3 and 2.4% (ff_hot) | agcstep, codes 0 and 15 | open |
 | bias_startup | at most 10 us | 0 to 4.81 us | biasstart | met |
-| trim | at most 5% | 2.11% (tt), 0.09% (ss_cold), 0.96% (ff_hot) | drift | met |
-| drift | at most 5% | 4.13% (tt), 4.12% (ss_cold), 4.10% (ff_hot) | drift | met |
-| fo_untrimmed (stretch) | 304 to 336 kHz | 330.1 (tt), 274.5 (ss_cold), 394.7 kHz (ff_hot) | osc, code 0 | trimmed away |
+| trim | at most 5% | 2.50% (tt), 0.20% (ss_cold), 1.52% (ff_hot) | drift | met |
+| drift | at most 5% | 4.12% (tt), 4.11% (ss_cold), 4.12% (ff_hot) | drift | met |
+| fo_untrimmed (stretch) | 304 to 336 kHz | 328.7 (tt), 273.7 (ss_cold), 392.1 kHz (ff_hot) | osc, code 0 | trimmed away |
 | model_agreement | at most 3% | | | the model is not built yet |
 
-Every osc, drift and stab run completes. The settled vctl lies between 0.97 and 1.10 V over the codes and
-corners (0.82 to 1.19 V in the mismatch run), against the preset of 1.175 V and a damping that reaches zero
-about 0.4 V below the preset, so the loop sits in the lower third of its range (see `signoff/pending`).
+Every osc, drift and span run completes. The osc runs stop 55 to 135 us after enable (the longest at
+ss_cold), and 70 to 145 us in the mismatch run. The settled vctl lies between 1.04 and 1.37 V over the codes
+and corners (1.02 to 1.21 V in the mismatch run), against the preset of 1.175 V.
 
-Outside CI, on commit 6e90bba, once:
+Two locked rows are open with the filter extracted. agcstep now steps vref at 100 us, once the start has
+settled at every code and corner. With the step at 60 us the start was still moving at some corners, and the
+figure depended on that as much as on the loop (22.9% at ss_cold, code 0, and no figure at ff_hot, code 15,
+on commit a468e87). The loop overshoots more than its plan, and three changes of the loop filter did not
+mend it (failure notes). stab's operating point fails at ss_cold with the extracted filter, and the same
+bench gives 62.6 deg there with the filter's schematic. Both stand in `signoff/pending` with their attempts.
 
-| Run | Command | Result |
-|---|---|---|
-| filter extracted | `make extracted` (osc, tt) | fo 326.4 and 686.6 kHz at codes 0 and 15, amplitude 190.4 to 201.5 mV, THD at most 0.161%, quadrature 89.96 to 91.07 deg, startup 15.3 to 23.3 us, settled 0.19 to 0.41%, supply 270.9 to 330.8 uA |
-| crossings, osc | `make crossings` (codes 0 and 15, the first corner by make, the other three by its own signoff sim command) | every run settles, amplitude 188.8 to 201.8 mV, THD at most 0.148%, quadrature 89.81 to 90.97 deg, startup at most 64.5 us, settled at most 0.45%, at ss 3.6 V -40 C, ff 2.7 V 125 C, ss with best and ff with worst passives |
-| crossings, blocks | `make crossings` | bias_startup at most 4.96 us, detector residual 0.80 to 1.56%, stab 54.0 deg worst at ss 3.6 V -40 C. At ss with best passives the stab operating point fails with KLU (the same bench with the sparse solver gives 58.9 deg), see `signoff/pending` |
-
-The benches of `make review` ran on commit 3b789f1 as one command, `signoff sim review/snoq_review.toml
-detector lag excess damp outbuf thd stab --corner tt,ss_cold,ff_hot --samples 0`. The output chain adds
-0.031 to 0.106% THD at 697 kHz and draws 42 to 89 uA, and the damping at the preset is 3.94 to 4.74 uS, the
-same as on commit a921a1b for these unchanged blocks. The detector residual is 0.91 to 1.47% (at most 0.68%
-against vcm before), and stab is met at the three corners.
-
-The failure notes are in `doc/design_failures.rst` and the review table in `doc/design_review.rst`.
-
-fo against code at the three corners (osc runs of the sign-off run, schematic):
+fo against code at the three corners (osc runs of the same sign-off run, filter extracted, drawn by
+`python3 doc/plots.py fo build/signoff/snoq/spec doc/fo_code.png`):
 
 ![fo against code](doc/fo_code.png)
 
-The last `.ci/run` on a clean clone of commit 6e90bba with an empty HOME took 2228 s (37 minutes) of wall
-time on this machine's 8 cores and 4.75 CPU-hours (user and system time of all its processes, measured with
-`/usr/bin/time -v`), and ended with snoq_filter SIGNOFF PASS and snoq SIGNOFF OPEN, its only open item the
-model row. osc takes 3.7 of those hours (80 runs). On a 2-core machine that CPU would take about 2.4 hours,
-past the 2 hours that CI may take there, so `signoff/pending` keeps the CPU row.
+The extracted filter against its schematic, side by side in one run (osc, tt, code 15, one core each, the
+schematic with no wire loads): 0.74 and 0.63 s of CPU per simulated us at 10 ns steps on commit 9a6883d, the first
+five-segment drawing with the same device counts (1.17 times), 0.43 and 0.34 s at 20 ns on commit e013863 (1.26 times). The extracted cell has 72 rppd and
+170 MOS fingers against 18 and 96 instances in the schematic.
 
-On commit 24ae949 osc steps at up to 20 ns and stops once its envelope has been still over the span it
-measures, and span and drift stop once fo is steady. Run one after the other on this machine with `-j 3`,
-beside other work, `signoff run signoff/snoq.toml` took 1.45 CPU-hours on that commit and 2.37 on commit
-ddfa818, and both met every row but the model row (schematic). Scaled by that ratio, CI would take about 2.9 CPU-hours. CI
-has not run it yet.
+The benches' run length and step were chosen by side-by-side runs with the filter extracted (failure notes):
 
 | Bench | Change | Figures against the benches before | CPU |
 |---|---|---|---|
-| osc | 20 ns steps, stops once still | fo 0.03 to 0.26% lower, amplitude within 0.55 mV, THD within 0.007%, quadrature within 0.015 deg | 46% less |
+| osc | 20 ns steps, stops once the envelope has been still over the span it measures | fo 0.03 to 0.26% lower, amplitude within 0.55 mV, THD within 0.007%, quadrature within 0.015 deg | 46% less |
 | span | stops once fo is steady | fo within 0.055%, ratio within 0.07% | 30% less |
 | drift | stops once fo is steady | fo within 0.05%, trim and drift within 0.03 points | 18% less |
+
+Outside CI, the crossings (`make crossings`) were last run on commit 6e90bba and the review benches
+(`make review`) on commit 3b789f1, both with the filter's schematic. Their figures are in the design review.
+They were not run again with the filter extracted.
+
+The last `.ci/run` on a clean clone of commit e013863 with an empty HOME took 757 s (12.6 minutes) of wall
+time on this machine's 8 cores and 1.64 CPU-hours (5908 s, user and system time of all its processes, as
+`.ci/run` prints it from the shell's `times` and as `/usr/bin/time -v` measured it), and ended with
+snoq_filter SIGNOFF PASS and snoq SIGNOFF OPEN. The CI run of commit 6e90bba, with the filter's schematic
+and the older benches, took 4.75 CPU-hours and 37 minutes. On a 2-core machine 1.64 CPU-hours would take
+about 50 minutes if that machine's cores are as fast as these.
 
 ## Tools and commands
 
@@ -139,9 +138,13 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 bench at the corners of the specification and judges each row. Only SIGNOFF PASS, its last line, is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
-Run the whole circuit at typical (tt, 3.3 V, 27 C, codes 0 and 15) and print its figures:
+Run the whole circuit at typical (tt, 3.3 V, 27 C) at every code, on all cores, and print its figures, with
+each row judged at its own codes:
 
     make typical
+
+It draws the filter first and exits 0 when every row is met at typical. In a fresh clone it took 1 minute
+43 s of wall time on 8 cores (12.7 CPU-minutes).
 
 Run the tests, the layout, our own rule check and both sign-off configurations:
 
@@ -155,9 +158,9 @@ models, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` come w
 installs make and pip from Debian and then calls `make test`.
 
 `make review` runs the block benches of the design review at the three corners, `make crossings` the
-crossings that the ranges allow, `make review-start` the start waveform of doc/start.png, and `make extracted`
-osc at tt with the drawn filter extracted. They use `review/snoq_review.toml` and `review/snoq_extracted.toml`
-through `signoff sim` and record nothing by themselves.
+crossings that the ranges allow and `make review-start` the start waveform of doc/start.png. They use
+`review/snoq_review.toml` through `signoff sim`, simulate the extracted filter like the sign-off, and record
+nothing by themselves.
 
 ## Files
 
@@ -168,6 +171,6 @@ through `signoff sim` and record nothing by themselves.
 | benches/ | the sign-off decks, the harness they share, the measurement (`measure.py`) and the trim search (`drift.py`) |
 | benches/blocks/ | block benches used while designing and by the review runs |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| review/ | the configurations of the review, crossing and extracted runs |
+| review/ | the configuration of the review and crossing runs |
 | tests/ | pytest tests of the measurement and the rule check, their cases in `tests/cases/`, the planted faults in `tests/faults/` |
 | doc/ | the design review, the failure notes, the plots and their script |
