@@ -9,11 +9,15 @@
 .param bit2={floor(code/4)-2*floor(code/8)} rebit2={floor(recode/4)-2*floor(recode/8)}
 .param bit3={floor(code/8)} rebit3={floor(recode/8)}
 
+* A row may ramp the supply slowly with en tied to vdd (tsupply, entied).
+.param tsupply=0.5u entied=0
+.param tenable={max(2u, tsupply + 1u)}
+
 * supply through 1 Ohm, current sensed by Vsense
-Vsupply supply 0 pwl(0 0 0.5u {vdd})
+Vsupply supply 0 pwl(0 0 {tsupply} {vdd})
 Vsense supply supply_sensed 0
 Rsupply supply_sensed vdd 1
-Ven en_source 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+Ven en_source 0 pwl(0 0 {tsupply} {entied*vdd} {tenable} {entied*vdd} {tenable+10n} {vdd})
 Ren en_source en 1k
 Vcode0 code0_source 0 pwl(0 {vdd*bit0} {trecode} {vdd*bit0} {trecode+10n} {vdd*rebit0})
 Vcode1 code1_source 0 pwl(0 {vdd*bit1} {trecode} {vdd*bit1} {trecode+10n} {vdd*rebit1})

@@ -10,6 +10,7 @@ import numpy as np
 HARMONICS = 9
 SETTLE_BAND = 0.10
 STILL_SPAN = 20e-6
+SUPPLY_UP_V = 2.7
 
 
 class MeasureError(Exception):
@@ -133,8 +134,16 @@ def envelope_change_pct(ends, values, final, span=STILL_SPAN):
     return 100 * (recent.max() - recent.min()) / final
 
 
+def supply_up(time, supply):
+    # the slowest supply reaches 2.7 V only at the end of its ramp, so allow a millivolt
+    index = np.nonzero(supply >= SUPPLY_UP_V - 1e-3)[0]
+    if len(index) == 0:
+        raise MeasureError("the supply never reaches 2.7 V")
+    return time[index[0]]
+
+
 def osc_figures(path, cycles=8):
-    time, wave = read_columns(path, ["out_lp", "out_bp", "en", "idd", "vctl"])
+    time, wave = read_columns(path, ["out_lp", "out_bp", "en", "idd", "vctl", "supply"])
     lp, bp = wave["out_lp"], wave["out_bp"]
     start, end = cycle_window(time, lp, cycles)
     fo = cycles / (end - start)
@@ -150,12 +159,14 @@ def osc_figures(path, cycles=8):
     bp_ends, bp_values = envelope(time, bp, 1 / fo, enable)
     changes = [envelope_change_pct(ends, values, final),
                envelope_change_pct(bp_ends, bp_values, np.mean(bp_values[-cycles:]))]
+    settled = settle_time(ends, values, final)
     return {
         "fo_khz": fo / 1e3,
         "amp_mv": [amp_lp * 1e3, amp_bp * 1e3],
         "phase_deg": lead_deg(time, bp, lp, start, end, cycles),
         "thd_pct": thd_pct(time, lp, start, end, cycles),
-        "settle_us": (settle_time(ends, values, final) - enable) * 1e6,
+        "settle_us": (settled - enable) * 1e6,
+        "supply_settle_us": (settled - supply_up(time, wave["supply"])) * 1e6,
         "idd_ua": abs(idd) * 1e6,
         "envelope_change_pct": changes,
         "vctl_v": float(np.mean(wave["vctl"][window])),

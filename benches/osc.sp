@@ -2,25 +2,26 @@
 .include $ROOT/benches/harness.spice
 Vref vref_source 0 1.2
 
-.save v(out_lp) v(out_bp) v(en) i(vsense) v(xdut.vctl)
+.save v(out_lp) v(out_bp) v(en) i(vsense) v(xdut.vctl) v(supply)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames=false
 
-* Every 5 us from 40 us the envelope of both outputs is read period by period over the last
-* 20 us, or the last nine periods where those are longer, as measure.py reads it. The run
-* stops once it moves by less than 0.5% there, so the eight periods that measure.py reads lie
-* inside that still span. 250 us is the end of any run, so an envelope that never settles is
-* written out and fails its row. An output that does not oscillate at 40 us fails the period
-* measure, which voids the run.
+* Every 5 us from 40 us after the supply ramp the envelope of both outputs is read period by
+* period over the last 20 us, or the last nine periods where those are longer, as measure.py reads
+* it. The run stops once it moves by less than 0.5% there, so the eight periods that measure.py
+* reads lie inside that still span. 250 us after the ramp is the end of any run, so an envelope
+* that never settles is written out and fails its row. An output that does not oscillate at the
+* first check fails the period measure, which voids the run.
 * Steps of up to 20 ns read fo 0.03 to 0.26% below 10 ns (gear's integration error), the
 * amplitude within 0.2 mV, THD within 0.007% and quadrature within 0.02 deg. 25 ns reads fo
 * up to 0.44% low.
-let check = 40u
-let limit = 250u
-stop when time > 40u
-tran 20n 250u 0 20n uic
+let supply = @vsupply[pwl]
+let check = supply[2] + 40u
+let limit = supply[2] + 250u
+stop when time > $&check
+tran 20n $&limit 0 20n uic
 while check < limit
   let w10 = check - 10u
   meas tran middle avg v(out_lp) from=$&w10 to=$&check
@@ -68,6 +69,6 @@ while check < limit
 end
 let stopped_us = check*1e6
 echo "stop_us = $&stopped_us"
-wrdata osc.txt v(out_lp) v(out_bp) v(en) i(vsense) v(xdut.vctl)
+wrdata osc.txt v(out_lp) v(out_bp) v(en) i(vsense) v(xdut.vctl) v(supply)
 .endc
 .end

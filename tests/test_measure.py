@@ -35,7 +35,8 @@ def write_osc(path, case, stop=STOP_S):
     en = np.where(time > ENABLE_S, 3.3, 0.0)
     idd = np.full_like(time, -case["idd_ua"] * 1e-6)
     vctl = np.full_like(time, case["vctl_v"])
-    np.savetxt(path, np.column_stack([time, lp, bp, en, idd, vctl]))
+    supply = np.full_like(time, 3.3)
+    np.savetxt(path, np.column_stack([time, lp, bp, en, idd, vctl, supply]))
 
 
 @pytest.mark.parametrize("case", osc_cases(), ids=lambda case: case["name"])
@@ -72,7 +73,7 @@ def test_measured_cycles_lie_in_the_still_span(tmp_path, case):
     for phase in (0, 0.25, 0.5, 0.75):
         path = tmp_path / "osc.txt"
         write_osc(path, case, STOP_S + phase * period_s)
-        time, wave = measure.read_columns(str(path), ["out_lp", "out_bp", "en", "idd", "vctl"])
+        time, wave = measure.read_columns(str(path), ["out_lp", "out_bp", "en", "idd", "vctl", "supply"])
         start, end = measure.cycle_window(time, wave["out_lp"], 8)
         assert start >= time[-1] - max(20e-6, 9 * period_s)
         assert end - start == pytest.approx(8 * period_s, rel=2e-3)
@@ -129,7 +130,7 @@ def test_flat_output_fails(tmp_path):
     flat = np.full_like(time, VCM) + 1e-5 * np.sin(2 * math.pi * 320e3 * time)
     en = np.where(time > ENABLE_S, 3.3, 0.0)
     path = tmp_path / "osc.txt"
-    np.savetxt(path, np.column_stack([time, flat, flat, en, -3e-4 + 0 * time, 1.0 + 0 * time]))
+    np.savetxt(path, np.column_stack([time, flat, flat, en, -3e-4 + 0 * time, 1.0 + 0 * time, 3.3 + 0 * time]))
     with pytest.raises(measure.MeasureError):
         measure.osc_figures(str(path))
 
@@ -181,7 +182,7 @@ def test_runaway_amplitude_reads_the_run_length(tmp_path):
     bp = VCM + 0.2 * grow * np.sin(2 * math.pi * 320e3 * time)
     en = np.where(time > ENABLE_S, 3.3, 0.0)
     path = tmp_path / "osc.txt"
-    np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time, 1.0 + 0 * time]))
+    np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time, 1.0 + 0 * time, 3.3 + 0 * time]))
     figures = measure.osc_figures(str(path))
     assert figures["settle_us"] == pytest.approx((STOP_S - ENABLE_S) * 1e6, abs=2 * 1e3 / 320)
     # over the last 20 us the envelope grew by 1 - exp(-2) of its last value, more than its mean
@@ -200,7 +201,34 @@ def test_envelope_change_picks_the_worse_output(tmp_path):
         lp = VCM + amplitudes[0] * np.cos(w)
         bp = VCM + amplitudes[1] * np.sin(w)
         path = tmp_path / "osc.txt"
-        np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time, 1.0 + 0 * time]))
+        np.savetxt(path, np.column_stack([time, lp, bp, en, -3e-4 + 0 * time, 1.0 + 0 * time, 3.3 + 0 * time]))
         changes = measure.osc_figures(str(path))["envelope_change_pct"]
         assert changes[rippled] == pytest.approx(2.0, abs=0.3)
         assert changes[1 - rippled] < 0.05
+
+
+def test_start_counts_from_the_supply_reaching_2v7(tmp_path):
+    # supply ramped to 2.7 V over 100 us with en tied to it, oscillation from 110 us
+    ramp_s, start_s, stop_s, tau_s = 100e-6, 110e-6, 260e-6, 8e-6
+    time = np.arange(0, stop_s, STEP_S)
+    supply = np.minimum(2.7 * time / ramp_s, 2.7)
+    grow = np.where(time > start_s, 1 - np.exp(-(time - start_s) / tau_s), 0)
+    w = 2 * math.pi * 320e3 * time
+    lp = VCM + 0.2 * grow * np.cos(w)
+    bp = VCM + 0.2 * grow * np.sin(w)
+    path = tmp_path / "osc.txt"
+    np.savetxt(path, np.column_stack([time, lp, bp, supply, -3e-4 + 0 * time, 1.0 + 0 * time, supply]))
+    figures = measure.osc_figures(str(path))
+    expected_us = (start_s + tau_s * math.log(10) - ramp_s) * 1e6
+    assert figures["supply_settle_us"] == pytest.approx(expected_us, abs=1e3 / 320)
+    assert figures["settle_us"] == pytest.approx(figures["supply_settle_us"] + 50, abs=0.1)
+
+
+def test_a_supply_that_never_reaches_2v7_fails(tmp_path):
+    path = tmp_path / "osc.txt"
+    write_osc(path, osc_cases()[0])
+    time, wave = measure.read_columns(str(path), ["out_lp", "out_bp", "en", "idd", "vctl", "supply"])
+    low = np.column_stack([time] + [wave[name] for name in ("out_lp", "out_bp", "en", "idd", "vctl")] + [2.6 + 0 * time])
+    np.savetxt(path, low)
+    with pytest.raises(measure.MeasureError, match="2.7 V"):
+        measure.osc_figures(str(path))
