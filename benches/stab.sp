@@ -9,7 +9,7 @@ vrelease releasesource 0 0
 rrelease releasesource release 1k
 vhost host 0 1.2
 rhost host vref 10k
-xbias vdd 0 en nbias pbias pgood biasrelease snoq_bias
+xbias vdd 0 en vref nbias pbias pgood biasrelease snoq_bias
 
 * The cells of snoq_ref, connected as in snoq_ref.spice. The loops meet through the vcm
 * loads, so each is broken by 1 GH and driven through 1 F from its own source only while

@@ -7,7 +7,7 @@
 xenfilter en enable vss rppd w=0.5u l=48u b=19 ; 500 kOhm
 xcenable enable vss cap_cmim w=36.5u l=36.5u ; 2 pF
 
-Xbias vdd vss enable nbias pbias pgood release snoq_bias
+Xbias vdd vss enable vref nbias pbias pgood release snoq_bias
 Xref vdd vss enable release vref nbias pbias vcm vcmref vpk vkick vpreset snoq_ref
 
 * shadow oscillator core

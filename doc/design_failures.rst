@@ -350,6 +350,32 @@ Slow supply ramp skipped the release delay
    On a slow ramp the delay capacitor charged before pgood, so release came with pgood at ff_hot. The
    capacitor's current source is now switched on by pgood.
 
+Power-good tripped near the full core current at ff, 3.6 V, -40 C
+   pgood compared a pbias copy with twice the current of a long PMOS with its gate at vss. That current
+   grows as (vdd - Vt)^2, so at ff, 3.6 V, -40 C pgood tripped at 94% of the core current, and in 12
+   mismatch samples two parts never asserted it. pgood now compares the wide branch's current, read from
+   pbias, with 6/5 of the diode's current, read by an nbias unit. The wide branch sinks four times the
+   diode's current near zero and the same at the operating point, so the trip is a fixed point of the
+   core's own curve and no reference of its own enters. biasstart (schematic of snoq_bias, nbias swept in
+   dc) gives 55.0% at tt, 56.7% at ss_cold, 55.2% at ff_hot and 49.7% at ff, 3.6 V, -40 C, and 36.1 to
+   57.5% over 16 mismatch samples there. A replica of the wide branch on nbias (half of xwide on twice
+   R_B) in place of the pbias reading gave 39.7% at that corner and 33.4 to 53.5% in the same samples.
+
+Power-good read good with the core off on a slow ramp
+   In the first version of the new comparison, sense sank the diode copy against a pbias copy and read
+   good when low. On the ss_cold supply ramp the start pull-up, then two long devices in series, could not
+   lift start below about 1.6 V, so with no current anywhere sense sat at its initial 0 V and pgood rose
+   at 1.35 V with nbias at 3 mV. It fell again at 2.18 V when the kick began. Good now needs the core's
+   current to pull sense up (a PMOS mirror of the diode copy against an NMOS mirror of a pbias copy), and
+   the kick holds sense low. The single long pull-up is back, and it ends the kick at 14 to 32% of the
+   core current, below the power-good trip at every corner run.
+
+Supply good lagged a slow ramp
+   With 500 kOhm units the divider's own rppd capacitance delayed the tap by 1.8 us, so on the 33 mV/us
+   ramp supply good rose at 2.66 V against 2.55 V when vdd is swept in dc. With 250 kOhm units it rises at
+   2.59 to 2.62 V on the ramp at the three corners. The rest of the lag is the comparator's, whose small
+   overdrive near the threshold charges 0.5 pF slowly.
+
 Output stage distortion from a short sink
    A short sink in snoq_outamp, copied from the translinear stack, matched its source better, but its
    output conductance on the swinging gate doubled H2. The sink is a long nbias unit.

@@ -7,7 +7,9 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vpre vpreset 0 {vpreset}
 * the real bias cell, so the preset damping follows R_B as in the circuit
-Xbias vdd 0 vdd nbias pbias pgood release snoq_bias
+vhost host 0 1.2
+rhost host vref 10k
+Xbias vdd 0 vdd vref nbias pbias pgood release snoq_bias
 Vctl vctl 0 {vpreset}
 
 * two copies with bp held 5 mV either side of vcm give the slope

@@ -5,7 +5,9 @@ Vcm vcm 0 1.4
 Vkick vkick 0 1.47
 Vpre vpreset 0 1.175
 Vctl vctl 0 1.175
-Xbias vdd 0 vdd nbias pbias pgood release snoq_bias
+vhost host 0 1.2
+rhost host vref 10k
+Xbias vdd 0 vdd vref nbias pbias pgood release snoq_bias
 Vc0 code0 0 0
 Vc1 code1 0 0
 Vc2 code2 0 0

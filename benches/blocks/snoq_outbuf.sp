@@ -10,7 +10,9 @@ rsupply supply vdd 1
 vchain vdd chainvdd 0
 ven enable 0 {vdd}
 ren enable en 1k
-xbias vdd 0 en nbias pbias pgood release snoq_bias
+vhost host 0 1.2
+rhost host vref 10k
+xbias vdd 0 en vref nbias pbias pgood release snoq_bias
 vcm vcm 0 1.4
 * code pins through 1 kOhm
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}

@@ -17,7 +17,9 @@ rsupply supply vdd 1
 vchain vdd chainvdd 0
 ven enable 0 pulse(0 {vdd} 6u 10n 10n 1 2)
 ren enable en 1k
-xbias vdd 0 en nbias pbias pgood release snoq_bias
+vhost host 0 1.2
+rhost host vref 10k
+xbias vdd 0 en vref nbias pbias pgood release snoq_bias
 vcm vcm 0 pwl(0 0 0.5u 1.4)
 * code pins through 1 kOhm
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}

@@ -12,7 +12,7 @@ vrelease releasesource 0 pulse(0 {vdd} 14u 10n 10n 1 2)
 rrelease releasesource release 1k
 vhost host 0 1.2
 rhost host vref 10k
-xbias vdd 0 en nbias pbias pgood biasrelease snoq_bias
+xbias vdd 0 en vref nbias pbias pgood biasrelease snoq_bias
 xdut vddref 0 en release vref nbias pbias vcm vcmref vpk vkick vpreset snoq_ref
 * current probe on vcm for its impedance
 iprobe 0 vcm dc 0 ac 0

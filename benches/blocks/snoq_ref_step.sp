@@ -10,7 +10,7 @@ vrelease releasesource 0 pulse(0 {vdd} 13u 10n 10n 1 2)
 rrelease releasesource release 1k
 vhost host 0 pwl(0 1.2 30u 1.2 30.01u 1.32)
 rhost host vref 10k
-xbias vdd 0 en nbias pbias pgood biasrelease snoq_bias
+xbias vdd 0 en vref nbias pbias pgood biasrelease snoq_bias
 xdut vdd 0 en release vref nbias pbias vcm vcmref vpk vkick vpreset snoq_ref
 
 * The rest of the circuit as load. The oscillator is broken at va and at the chain inputs,
