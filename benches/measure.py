@@ -153,6 +153,7 @@ def osc_figures(path, cycles=8):
     return {
         "fo_khz": fo / 1e3,
         "amp_mv": [amp_lp * 1e3, amp_bp * 1e3],
+        "balance_pct": 100 * (amp_lp / amp_bp - 1),
         "phase_deg": lead_deg(time, bp, lp, start, end, cycles),
         "thd_pct": thd_pct(time, lp, start, end, cycles),
         "settle_us": (settle_time(ends, values, final) - enable) * 1e6,

@@ -55,8 +55,8 @@ xfilt vdd 0 signal lp bp vcm vkick 0 nbias pbias snoq_filter
 xatten bp bpa vcm 0 snoq_atten
 xagc vdd 0 en 0 out_bp vpk vcmref vcm vpreset nbias pbias vctl snoq_agc
 xdamp vdd 0 bp vcm vctl vpreset nbias pbias snoq_damp
-xoutlp vdd 0 signal vdd vdd vdd vdd vcm nbias pbias out_lp snoq_outbuf
-xoutbp vdd 0 signal 0 0 0 0 vcm nbias pbias out_bp snoq_outbuf
+xoutlp vdd 0 signal vdd vdd vdd vdd 0 vcm nbias pbias out_lp snoq_outbuf
+xoutbp vdd 0 signal 0 0 0 0 vdd vcm nbias pbias out_bp snoq_outbuf
 * electrodes
 cpadlp out_lp 0 2p
 relp out_lp elp 100
@@ -70,7 +70,7 @@ cmutual out_lp out_bp 0.5p
 .nodeset v(presettap)=1.175 v(vpreset)=1.175 v(filterin)=1.4 v(filtered)=1.4 v(vcm)=1.4
 
 
-* output chain at code 0: the output amplifier and the input follower, on a quiet vcm
+* output chain on the bandpass tap: the output amplifier and the input follower, on a quiet vcm
 vcmchain vcmchain 0 1.4
 * Each loop is broken at the inverting gate by 1 kH and driven through 1 F from its own source.
 
@@ -88,7 +88,7 @@ vamp ampinject 0 dc 0 ac 0
 
 * input follower with the tap string and the closed output amplifier behind it
 xfol vdd 0 vcmchain folin folout nbias pbias snoq_opamp
-xfolsel vdd 0 folout vcmchain 0 0 0 0 foltap snoq_tapsel
+xfolsel vdd 0 folout vcmchain 0 0 0 0 vdd foltap snoq_tapsel
 xfolwire folout 0 cparasitic c=10f ; the follower wire of snoq_outbuf
 xfolamp vdd 0 foltap folfeedback foldrive nbias pbias snoq_outamp
 xfolfeedback 0 foldrive folfeedback vcmchain folpad snoq_outfeedback

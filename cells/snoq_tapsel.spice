@@ -1,35 +1,38 @@
 * SNOQ tap selector
-.subckt snoq_tapsel vdd vss top bottom code0 code1 code2 code3 tap
-* 20 kOhm string, tap k at sqrt((4 + k)/19), lengths allow for the 70 Ohm heads
-xs0 bottom string0 vss rppd w=1u l=35.45u  ; 9.18 kOhm
-xs1 string0 string1 vss rppd w=1u l=3.94u  ; 1.08 kOhm
-xs2 string1 string2 vss rppd w=1u l=3.54u  ; 0.98 kOhm
-xs3 string2 string3 vss rppd w=1u l=3.23u  ; 0.90 kOhm
-xs4 string3 string4 vss rppd w=1u l=2.99u  ; 0.84 kOhm
-xs5 string4 string5 vss rppd w=1u l=2.79u  ; 0.79 kOhm
-xs6 string5 string6 vss rppd w=1u l=2.63u  ; 0.74 kOhm
-xs7 string6 string7 vss rppd w=1u l=2.48u  ; 0.71 kOhm
-xs8 string7 string8 vss rppd w=1u l=2.36u  ; 0.68 kOhm
-xs9 string8 string9 vss rppd w=1u l=2.25u  ; 0.65 kOhm
-xs10 string9 string10 vss rppd w=1u l=2.16u  ; 0.62 kOhm
-xs11 string10 string11 vss rppd w=1u l=2.07u  ; 0.60 kOhm
-xs12 string11 string12 vss rppd w=1u l=2.00u  ; 0.58 kOhm
-xs13 string12 string13 vss rppd w=1u l=1.93u  ; 0.56 kOhm
-xs14 string13 string14 vss rppd w=1u l=1.86u  ; 0.55 kOhm
-xs15 string14 top vss rppd w=1u l=1.80u  ; 0.53 kOhm
-* equalisers to 0.25 of the string, the three taps nearest midway need none
-xe3 string3 equal3 vss rppd w=1u l=0.62u  ; 0.23 kOhm
-xe4 string4 equal4 vss rppd w=1u l=1.45u  ; 0.44 kOhm
-xe5 string5 equal5 vss rppd w=1u l=2.49u  ; 0.71 kOhm
-xe6 string6 equal6 vss rppd w=1u l=3.69u  ; 1.02 kOhm
-xe7 string7 equal7 vss rppd w=1u l=5.03u  ; 1.36 kOhm
-xe8 string8 equal8 vss rppd w=1u l=6.49u  ; 1.74 kOhm
-xe9 string9 equal9 vss rppd w=1u l=8.06u  ; 2.14 kOhm
-xe10 string10 equal10 vss rppd w=1u l=9.73u  ; 2.57 kOhm
-xe11 string11 equal11 vss rppd w=1u l=11.48u  ; 3.02 kOhm
-xe12 string12 equal12 vss rppd w=1u l=13.31u  ; 3.49 kOhm
-xe13 string13 equal13 vss rppd w=1u l=15.21u  ; 3.98 kOhm
-xe14 string14 equal14 vss rppd w=1u l=17.17u  ; 4.48 kOhm
+.subckt snoq_tapsel vdd vss top bottom code0 code1 code2 code3 bandpass tap
+* 20 kOhm string, lengths allow for the 70 Ohm heads. The filter gives |lp|/|bp| 2.2%
+* (code 0) to 4.0% (code 15) below 2/sqrt(4 + k), so tap k is sqrt((4 + k)/19) times
+* that shortfall against the bandpass tap, which sits below tap 0 at 0.4404.
+xs0 bottom stringbandpass vss rppd w=1u l=34.00u  ; 8.81 kOhm
+xs1 stringbandpass string0 vss rppd w=1u l=0.49u  ; 0.20 kOhm
+xs2 string0 string1 vss rppd w=1u l=3.92u  ; 1.08 kOhm
+xs3 string1 string2 vss rppd w=1u l=3.53u  ; 0.98 kOhm
+xs4 string2 string3 vss rppd w=1u l=3.24u  ; 0.90 kOhm
+xs5 string3 string4 vss rppd w=1u l=3.01u  ; 0.84 kOhm
+xs6 string4 string5 vss rppd w=1u l=2.82u  ; 0.80 kOhm
+xs7 string5 string6 vss rppd w=1u l=2.65u  ; 0.75 kOhm
+xs8 string6 string7 vss rppd w=1u l=2.54u  ; 0.72 kOhm
+xs9 string7 string8 vss rppd w=1u l=2.41u  ; 0.69 kOhm
+xs10 string8 string9 vss rppd w=1u l=2.31u  ; 0.66 kOhm
+xs11 string9 string10 vss rppd w=1u l=2.22u  ; 0.64 kOhm
+xs12 string10 string11 vss rppd w=1u l=2.14u  ; 0.62 kOhm
+xs13 string11 string12 vss rppd w=1u l=2.07u  ; 0.60 kOhm
+xs14 string12 string13 vss rppd w=1u l=2.00u  ; 0.58 kOhm
+xs15 string13 string14 vss rppd w=1u l=1.95u  ; 0.57 kOhm
+xs16 string14 top vss rppd w=1u l=1.89u  ; 0.56 kOhm
+* equalisers to 0.25 of the string, taps within 150 Ohm of it need none
+xe3 string3 equal3 vss rppd w=1u l=0.48u  ; 0.19 kOhm
+xe4 string4 equal4 vss rppd w=1u l=1.26u  ; 0.39 kOhm
+xe5 string5 equal5 vss rppd w=1u l=2.25u  ; 0.65 kOhm
+xe6 string6 equal6 vss rppd w=1u l=3.41u  ; 0.95 kOhm
+xe7 string7 equal7 vss rppd w=1u l=4.74u  ; 1.29 kOhm
+xe8 string8 equal8 vss rppd w=1u l=6.19u  ; 1.66 kOhm
+xe9 string9 equal9 vss rppd w=1u l=7.77u  ; 2.07 kOhm
+xe10 string10 equal10 vss rppd w=1u l=9.45u  ; 2.50 kOhm
+xe11 string11 equal11 vss rppd w=1u l=11.23u  ; 2.96 kOhm
+xe12 string12 equal12 vss rppd w=1u l=13.10u  ; 3.44 kOhm
+xe13 string13 equal13 vss rppd w=1u l=15.05u  ; 3.94 kOhm
+xe14 string14 equal14 vss rppd w=1u l=17.09u  ; 4.46 kOhm
 xe15 top equal15 vss rppd w=1u l=19.19u  ; 5.00 kOhm
 * code inverters, true and complement for the gates
 xib0 inverse0 code0 vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -108,12 +111,34 @@ xp21l second2 true2 third1 vdd sg13_hv_pmos w=4u l=0.5u
 xn21h second3 true2 third1 vss sg13_hv_nmos w=2u l=0.5u
 xp21h second3 inverse2 third1 vdd sg13_hv_pmos w=4u l=0.5u
 * level 4, code3
-xn30l third0 inverse3 tap vss sg13_hv_nmos w=2u l=0.5u
-xp30l third0 true3 tap vdd sg13_hv_pmos w=4u l=0.5u
-xn30h third1 true3 tap vss sg13_hv_nmos w=2u l=0.5u
-xp30h third1 inverse3 tap vdd sg13_hv_pmos w=4u l=0.5u
+xn30l third0 inverse3 tree vss sg13_hv_nmos w=2u l=0.5u
+xp30l third0 true3 tree vdd sg13_hv_pmos w=4u l=0.5u
+xn30h third1 true3 tree vss sg13_hv_nmos w=2u l=0.5u
+xp30h third1 inverse3 tree vdd sg13_hv_pmos w=4u l=0.5u
+* bandpass select
+xibb inversebandpass bandpass vdd vdd sg13_hv_pmos w=1u l=0.5u
+xnbb inversebandpass bandpass vss vss sg13_hv_nmos w=1u l=0.5u
+xitb truebandpass inversebandpass vdd vdd sg13_hv_pmos w=2u l=0.5u
+xntb truebandpass inversebandpass vss vss sg13_hv_nmos w=2u l=0.5u
+* The bandpass tap passes four switches that are always on, sized as the tree's
+* levels, so both chains see the same source resistance over the corners.
+xnr0 stringbandpass vdd replica0 vss sg13_hv_nmos w=1u l=0.5u
+xpr0 stringbandpass vss replica0 vdd sg13_hv_pmos w=2u l=0.5u
+xnr1 replica0 vdd replica1 vss sg13_hv_nmos w=2u l=0.5u
+xpr1 replica0 vss replica1 vdd sg13_hv_pmos w=4u l=0.5u
+xnr2 replica1 vdd replica2 vss sg13_hv_nmos w=2u l=0.5u
+xpr2 replica1 vss replica2 vdd sg13_hv_pmos w=4u l=0.5u
+xnr3 replica2 vdd replica3 vss sg13_hv_nmos w=2u l=0.5u
+xpr3 replica2 vss replica3 vdd sg13_hv_pmos w=4u l=0.5u
+* level 5, tree or bandpass tap
+xn40l tree inversebandpass tap vss sg13_hv_nmos w=2u l=0.5u
+xp40l tree truebandpass tap vdd sg13_hv_pmos w=4u l=0.5u
+xn40h replica3 truebandpass tap vss sg13_hv_nmos w=2u l=0.5u
+xp40h replica3 inversebandpass tap vdd sg13_hv_pmos w=4u l=0.5u
 * wire loads
 xwc0 third0 vss cparasitic c=5f
 xwc1 third1 vss cparasitic c=5f
+xwtree tree vss cparasitic c=5f
+xwreplica replica3 vss cparasitic c=5f
 xwtap tap vss cparasitic c=10f
 .ends snoq_tapsel

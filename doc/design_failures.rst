@@ -295,6 +295,38 @@ osc stopped on a coarse envelope
    envelope still crept by 0.4 to 0.7% over 20 us when those windows first agreed within 0.5%. osc now
    reads the envelope period by period over the span that measure.py measures.
 
+out_lp 3 to 5% below out_bp, found in the filter
+   The sign-off left out_lp 3.2 to 5.4% below out_bp. We saved the filter nodes, the followers, the taps
+   and the chain outputs of osc at codes 0 and 15 (drawn filter extracted, commit 06f830c). The filter
+   itself gives |lp|/|bp| 2.4% below 2/sqrt(4 + k) at code 0 and 4.3% below at code 15, within 0.15% at
+   tt, ss_cold and ff_hot. Read from va, K is about 0.98 at code 0 and 8.28 at code 15 against 1 and 8.5,
+   and with fo the lp node carries about 5.5% more capacitance at code 15 than at code 0, which fits
+   the gate-drain capacitance of the 17 gm1 inputs toward va, whose swing grows with K. The bandpass
+   chain took tap 0 of the lowpass string, so no tap law could mend code 0. snoq_tapsel now has its own
+   bandpass tap at 0.4404, through four switches that are always on and sized as the tree's levels, and
+   tap k is sqrt((4 + k)/19) times the shortfall measured at code k with the chains below mended, so
+   tap 15 stays the top. bp settles 4% higher (73 mV), since the amplitude loop holds out_bp.
+
+Chains coupled through the shared bias lines
+   The two chains' output amplifiers differed by 0.5% and 0.5 deg although they are the same cell at the
+   same swing. nbias carries 0.63 mV and pbias 0.35 mV of the oscillation, and the amplifier's bias
+   sources put it into gp and gn of both chains alike, 0.26 to 0.33 mV referred to the input, which
+   moves the two outputs differently because they are 90 deg apart. A filter of 1.25 MOhm and 2 pF on
+   the bias of the whole chain took up the follower's own tail swing (0.74 mV on the filtered nbias),
+   which follows the filter node and so differs between the chains. 5 MOhm and 0.5 pF on the amplifier
+   alone woke the chains 15 us after enable, the amplitude loop read their start at release, and the
+   start settled at 76 us. The amplifier alone now takes its bias through 2.5 MOhm and 1 pF, which leaves
+   0.03 to 0.05 mV at its input. The chains still wake later, and startup grew from 15.2 to 18.3 us
+   (tt, code 0), 45.0 to 53.7 us (ss_cold, code 15) and 12.8 to 25.5 us (ff_hot, code 0). Shorting the
+   filter resistors until release would keep the old start and is not built yet.
+
+Quadrature late at code 15, vcm ripple
+   vcm carries 0.39 to 0.43 mV of the oscillation at every corner, from the signal currents of the two
+   tap strings (3.7 uA from the bandpass follower) and feedback networks in the follower's output
+   impedance of about 55 to 70 Ohm. The lowpass chain at code 15 puts 5.2 times vcm on its output
+   against 1.9 times in the bandpass chain, and with the filter's own lag of lp (0.57 deg at code 15,
+   0.17 deg early at code 0) out_lp ends 0.76 deg late at tt, code 15. Not mended yet.
+
 Blocks
 ------
 

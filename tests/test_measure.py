@@ -52,6 +52,7 @@ def test_osc_known_answers(tmp_path, case):
     assert figures["fo_khz"] == pytest.approx(case["fo_khz"], rel=2e-3)
     assert figures["amp_mv"][0] == pytest.approx(growth * case["amp_lp_mv"], rel=2e-3)
     assert figures["amp_mv"][1] == pytest.approx(growth * case["amp_bp_mv"], rel=2e-3)
+    assert figures["balance_pct"] == pytest.approx(100 * (case["amp_lp_mv"] / case["amp_bp_mv"] - 1), abs=0.05)
     assert figures["phase_deg"] == pytest.approx(case["lead_deg"], abs=0.2)
     assert figures["thd_pct"] == pytest.approx(case["hd3_pct"], rel=0.05)
     assert figures["idd_ua"] == pytest.approx(case["idd_ua"], rel=5e-3)
@@ -85,6 +86,14 @@ def test_amplitudes_keep_their_order(tmp_path):
         write_osc(path, by_name[name])
         amplitudes = measure.osc_figures(str(path))["amp_mv"]
         assert amplitudes[larger] > amplitudes[1 - larger]
+
+
+@pytest.mark.parametrize("lowpass_mv, balance", [(196.0, -2.0), (200.0, 0.0), (204.0, 2.0)])
+def test_balance_reads_lowpass_against_bandpass(tmp_path, lowpass_mv, balance):
+    case = dict(osc_cases()[0], amp_lp_mv=lowpass_mv, amp_bp_mv=200.0)
+    path = tmp_path / "osc.txt"
+    write_osc(path, case)
+    assert measure.osc_figures(str(path))["balance_pct"] == pytest.approx(balance, abs=0.02)
 
 
 def write_step(path, rise):

@@ -7,9 +7,10 @@ vc0 code0 0 0
 vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
-xsel vdd 0 top bottom code0 code1 code2 code3 tap snoq_tapsel
+vband bandpass 0 0
+xsel vdd 0 top bottom code0 code1 code2 code3 bandpass tap snoq_tapsel
 * a copy with a test current for the source resistance
-xres vdd 0 top bottom code0 code1 code2 code3 tapr snoq_tapsel
+xres vdd 0 top bottom code0 code1 code2 code3 bandpass tapr snoq_tapsel
 itest 0 tapr 1u
 .csparam vdd={vdd}
 .control
@@ -28,8 +29,6 @@ while k lt 16
   alter vc3 dc = $&b3
   op
   let ratio = (v(tap) - 1.4)/0.1
-  let ideal = sqrt((4 + k)/19)
-  let err = 100*(ratio/ideal - 1)
   let rk = (v(tapr) - v(tap))/1u/1e3
   if rk gt rmax
     let const.rmax = rk
@@ -38,9 +37,21 @@ while k lt 16
     let const.rmin = rk
   end
   echo "tap_ratio_code$&k = $&ratio"
-  echo "tap_error_pct_code$&k = $&err"
   echo "tap_source_kohm_code$&k = $&rk"
   let const.k = k + 1
+end
+* the bandpass chain's own tap
+alter vband dc = $&vdd
+op
+let ratio = (v(tap) - 1.4)/0.1
+let rk = (v(tapr) - v(tap))/1u/1e3
+echo "tap_ratio_bandpass = $&ratio"
+echo "tap_source_kohm_bandpass = $&rk"
+if rk gt rmax
+  let const.rmax = rk
+end
+if rk lt rmin
+  let const.rmin = rk
 end
 echo "tap_source_kohm_max = $&rmax"
 echo "tap_source_kohm_min = $&rmin"
