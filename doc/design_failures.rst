@@ -268,6 +268,33 @@ stab at ss_cold ran past its time
    own mean that level no longer balanced it, so the integrator ran to a rail. With both detector inputs at
    zero signal the bench balances, and with KLU for every bench stab takes under 2 minutes at each corner.
 
+stab operating point at ss_cold with the filter extracted
+   ``signoff sim signoff/snoq.toml stab --corner ss_cold`` on commit 06f830c fails every one of its 13
+   operating points with KLU (direct Newton, gmin stepping, source stepping, then the transient op) and
+   gives no figure after 4.9 minutes of CPU. The same bench with the filter's schematic converges by
+   gmin stepping, though its direct Newton fails too (62.57 deg worst, the amp loop, in 1.6 minutes).
+   We diagnosed on copies of the run deck at ss_cold with the filter extracted, running ngspice alone.
+
+   1. The DC problem has a sound solution. Started from the schematic's operating point outside the
+      filter and from a 60 us power-up transient for the 36 mirror nodes of its nine gm units (g1, g3, a1,
+      a2), Newton converges directly in 2 s to the schematic's levels (nbias 0.730 V, vkick 1.469 V, vcm
+      1.399 V). Either start alone still fails, so the failure lies on the path to the solution.
+   2. With ideal nbias and pbias sources at those levels in place of snoq_bias, the whole bench converges
+      by gmin stepping in 6 s. snoq_bias cut down to its core converges too, and adding the start-up
+      branch makes it fail. snoq_bias with one reference buffer and the string fails gmin and source
+      stepping, and so do the buffer and string alone while nbias is held at 0 to 0.4 V. At 0.73 V they
+      converge at once.
+   3. Two suspects are ruled out. The extraction gives each of the 72 rppd bodies its own node, held only
+      by 1e15 Ohm to ground, and without those nodes the operating point still fails. The tap string and
+      attenuator nodes that only rppd terminals join have no diagonal entry under KLU, so gmin and nodesets
+      can't reach them, and a wire load on each still fails.
+
+   Our reading, not yet proven, is that the continuation has to carry the bias through low current,
+   where the nodes of every unbiased cell are held by leakage alone, which is nil at ss and -40 C. The
+   gm units' self-biased mirrors and the buffers' pair sources are such nodes. The extracted filter adds
+   more of them (fingers, resistor joints), and the schematic's narrow success does not survive them.
+   Not mended yet.
+
 make crossings stopped after its first corner
    signoff sim exits 1 when a row misses, and fo_code0 and fo_code15 always miss at the other code, so the
    loop ended after the osc run of ss_cold_high. It now runs every corner and exits with the combined status.
