@@ -122,13 +122,20 @@ vintegrator integinject 0 dc 0 ac 0
 set num_threads=1
 set returns = ( feedback vkick vpreset filterin vcm )
 set states = ( held released )
-let failed = 0
+set failed = 0
 foreach released 0 1
   if $released = 1
     alter vrelease dc = $supplyvoltage
   end
+  destroy all
   op
-  let supplyvalue = v(supply)
+  * A failed op leaves empty vectors, and every ac after it would try again for minutes.
+  if length(v(supply)) > 0
+    let supplyvalue = v(supply)
+  else
+    echo "error: no operating point"
+    quit 1
+  end
   set supplyvoltage = "$&supplyvalue"
   let stateindex = $released + 1
   set state = $states[$&stateindex]
@@ -169,7 +176,7 @@ foreach released 0 1
     * a phase that reaches -180 below the crossover is conditional stability, not margin
     if g0 < 1 or fc < 0 or phc > 0 or phlow <= -180 or mlate >= 1 or abs(ph0) > 10
       echo "error: $loop loop, $state, crossover not measured, not single or conditional"
-      let failed = 1
+      set failed = 1
     else
       let pm = 180 + phc
       let fcm = fc/1e6
@@ -180,7 +187,14 @@ foreach released 0 1
   end
 end
 * output chain and integrator, always broken
+destroy all
 op
+if length(v(ampdrive)) > 0
+  let ampdrivevalue = v(ampdrive)
+else
+  echo "error: no operating point of the chains and integrator"
+  quit 1
+end
 let dcerror = abs(v(ampdrive)-1.4) + abs(v(folout)-1.4) + abs(v(foldrive)-1.4) + abs(v(integsum)-1.4)
 if dcerror > 0.1
   echo "error: a chain or integrator loop settled away from its level"
@@ -209,7 +223,7 @@ foreach loop amp fol integrator
   end
   if fc < 0 or phc > 0 or mlate >= 1
     echo "error: $loop loop crossover not measured or not single"
-    let failed = 1
+    set failed = 1
   else
     let pm = 180 + phc
     let fcm = fc/1e6
@@ -218,7 +232,7 @@ foreach loop amp fol integrator
     echo "pm_deg = $&pm"
   end
 end
-if failed > 0
+if $failed > 0
   quit 1
 end
 quit 0
