@@ -122,8 +122,14 @@ xitb truebandpass inversebandpass vdd vdd sg13_hv_pmos w=2u l=0.5u
 xntb truebandpass inversebandpass vss vss sg13_hv_nmos w=2u l=0.5u
 * The bandpass tap passes four switches that are always on, sized as the tree's
 * levels, so both chains see the same source resistance over the corners.
-xnr0 stringbandpass vdd replica0 vss sg13_hv_nmos w=1u l=0.5u
-xpr0 stringbandpass vss replica0 vdd sg13_hv_pmos w=2u l=0.5u
+* Ahead of them sits a deliberate lag of about 1.5 ns. The filter's lp lags its ideal
+* more as the code rises (0.17 deg early at code 0, 0.57 deg late at code 15), and a
+* fixed lag in the bandpass chain grows with fo, so it centres codes 0 and 15 about
+* 90 deg. It is rppd times MIM, like w0, so its phase at fo holds over the corners.
+xlagr stringbandpass lag vss rppd w=1u l=38.64u ; 10.0 kOhm, 14.9 kOhm with the string
+xlagc lag vss cap_cmim w=7u l=7u ; 74 fF, 0.128 pF moved codes 0 and 15 by -0.30 and -0.78 deg
+xnr0 lag vdd replica0 vss sg13_hv_nmos w=1u l=0.5u
+xpr0 lag vss replica0 vdd sg13_hv_pmos w=2u l=0.5u
 xnr1 replica0 vdd replica1 vss sg13_hv_nmos w=2u l=0.5u
 xpr1 replica0 vss replica1 vdd sg13_hv_pmos w=4u l=0.5u
 xnr2 replica1 vdd replica2 vss sg13_hv_nmos w=2u l=0.5u
