@@ -317,15 +317,42 @@ Chains coupled through the shared bias lines
    alone woke the chains 15 us after enable, the amplitude loop read their start at release, and the
    start settled at 76 us. The amplifier alone now takes its bias through 2.5 MOhm and 1 pF, which leaves
    0.03 to 0.05 mV at its input. The chains still wake later, and startup grew from 15.2 to 18.3 us
-   (tt, code 0), 45.0 to 53.7 us (ss_cold, code 15) and 12.8 to 25.5 us (ff_hot, code 0). Shorting the
-   filter resistors until release would keep the old start and is not built yet.
+   (tt, code 0), 45.0 to 53.7 us (ss_cold, code 15) and 12.8 to 25.5 us (ff_hot, code 0). The next
+   note finds that these figures measure an overshoot at the edge of the band, not the filter.
+
+Start figure on the edge of the 10% band
+   With both filters shorted until release (a release pin on snoq_outbuf), osc at tt, code 0 read a
+   settle_us of 27.4 us against 18.3 us without the short. We saved the chain bias, the output DC,
+   the detector's mean and vctl at tt, code 0, and without the short at ff_hot, code 0. At tt vctl
+   falls about 0.2 V below the preset within 3 us of release in both versions (1.174 V to 0.943 V
+   without the short), while out_bp's DC drops from the held 1.59 V to 1.40 V and the detector's mean
+   follows it, and the envelope then overshoots. The peak was 9.6% above the final amplitude without
+   the short and 11.8% with it, so settle_us jumps by the 9 us that the overshoot takes to come back
+   inside 10%. The short only moved release about 1.5 us earlier. At ff_hot, code 0 the envelope does
+   not overshoot and settle_us is 15.3 us with the filters as they are, so the 25.5 us above does not
+   repeat on the present bias (commit 9c26f72). The short was not kept. The overshoot after release
+   is the detector's state at release ("Envelope tail after release", attempt 3) and is not mended
+   yet. Figures from signoff sim osc with extra saves, filter extracted.
 
 Quadrature late at code 15, vcm ripple
    vcm carries 0.39 to 0.43 mV of the oscillation at every corner, from the signal currents of the two
    tap strings (3.7 uA from the bandpass follower) and feedback networks in the follower's output
    impedance of about 55 to 70 Ohm. The lowpass chain at code 15 puts 5.2 times vcm on its output
    against 1.9 times in the bandpass chain, and with the filter's own lag of lp (0.57 deg at code 15,
-   0.17 deg early at code 0) out_lp ends 0.76 deg late at tt, code 15. Not mended yet.
+   0.17 deg early at code 0) out_lp ends 0.76 deg late at tt, code 15.
+
+   Split against vcm (each chain's gain taken on its node minus vcm, tt, commit 2a80061), the vcm
+   ripple adds 0.60 deg at code 15 and 0.27 deg at code 0, more than the 0.19 deg first estimated.
+   The follower's output impedance fits 49 Ohm in series with 10.3 uH at both codes (summed chain and
+   attenuator currents against vcm). The 49 Ohm part acts on the bandpass-phase currents. It would
+   fit the follower's finite first-stage gain, which we have not checked on the follower alone, and
+   lowering it means longer loads or more current in snoq_follower and a new stab run. The filter's
+   lag of lp is in the drawn cell. We chose a deliberate lag in the bandpass chain instead, 10 kOhm
+   of rppd and 74 fF of MIM ahead of the bandpass tap's switches in snoq_tapsel, about 1.5 ns. It is
+   rppd times MIM like w0, so its phase at fo holds over the corners. A first size of 128 fF moved
+   codes 0 and 15 by -0.30 and -0.78 deg. With 74 fF, osc at tt reads 89.72, 89.98 and 90.18 deg at
+   codes 0, 7 and 15, ss_cold 89.71 and 90.17 deg and ff_hot 89.74 and 90.25 deg at codes 0 and 15,
+   with the balance within 0.09% in every run (commit aaa086c, filter extracted).
 
 Blocks
 ------
