@@ -23,4 +23,8 @@ xwx1 x1 vss cparasitic c=5f
 xwx2 x2 vss cparasitic c=5f
 xwtail tail vss cparasitic c=5f
 xwlive live vss cparasitic c=5f
+* lower sits between two devices that are off below their threshold and had no capacitance
+* of its own. At ss, -40 C it ran to 8 V while the supply ramp passed 0.8 V, and ngspice
+* stopped at ss_cold, code 13.
+xwlower lower vss cparasitic c=5f
 .ends
