@@ -9,7 +9,9 @@ Vref vref_source 0 pwl(0 1.2 100u 1.2 100.1u 1.32)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames=false
-tran 10n 180u 0 10n uic
+* Steps of 20 ns read the overshoot within 0.5 points of 10 ns at tt and ss_cold, codes 0
+* and 15, for half the CPU.
+tran 20n 180u 0 20n uic
 wrdata agcstep.txt v(out_bp)
 .endc
 .end

@@ -108,7 +108,7 @@ vcmagc vcmagc 0 1.4
 vcmrefagc vcmrefagc 0 1.4
 * Detector and replica on their sum node, both at zero signal so they balance. The detector
 * reads out_bp against its own mean, so a DC level no longer stands in for the sine.
-xdetector vdd 0 vcmagc vcmagc vcmrefagc vcmrefagc nbias pbias integsum integsum snoq_agc_detector
+xdetector vdd 0 vcmagc vcmagc vcmrefagc vcmrefagc nbias pbias 0 vdd integsum integsum snoq_agc_detector
 xloop 0 integout integsum integzero vctl snoq_loopfilter
 * The integrator has no DC feedback; 100 MOhm sets the operating point and sits at 9 Hz.
 rdc integout integsum 100meg

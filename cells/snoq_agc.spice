@@ -1,7 +1,7 @@
 * SNOQ amplitude loop
 
 .subckt snoq_agc vdd vss en release out_bp vpk vcmref vcm vpreset nbias pbias vctl
-xdetector vdd vss out_bp vcm vpk vcmref nbias pbias sum sum snoq_agc_detector
+xdetector vdd vss out_bp vcm vpk vcmref nbias pbias hold holdb sum sum snoq_agc_detector
 
 * integrator, sum held at vcm
 xintegrator vdd vss vcm sum integrator pbias snoq_integrator

@@ -358,8 +358,8 @@ Start figure on the edge of the 10% band
    inside 10%. The short only moved release about 1.5 us earlier. At ff_hot, code 0 the envelope does
    not overshoot and settle_us is 15.3 us with the filters as they are, so the 25.5 us above does not
    repeat on the present bias (commit 9c26f72). The short was not kept. The overshoot after release
-   is the detector's state at release ("Envelope tail after release", attempt 3) and is not mended
-   yet. Figures from signoff sim osc with extra saves, filter extracted.
+   is the detector's state at release ("Envelope tail after release", attempt 3), mended as "Detector
+   mean charged at the kick" says. Figures from signoff sim osc with extra saves, filter extracted.
 
 Quadrature late at code 15, vcm ripple
    vcm carries 0.39 to 0.43 mV of the oscillation at every corner, from the signal currents of the two
@@ -380,6 +380,36 @@ Quadrature late at code 15, vcm ripple
    codes 0 and 15 by -0.30 and -0.78 deg. With 74 fF, osc at tt reads 89.72, 89.98 and 90.18 deg at
    codes 0, 7 and 15, ss_cold 89.71 and 90.17 deg and ff_hot 89.74 and 90.25 deg at codes 0 and 15,
    with the balance within 0.09% in every run (commit aaa086c, filter extracted).
+
+Detector mean charged at the kick
+   The balanced chains start later, and osc at tt, code 0 still showed the release transient of the
+   envelope tail note. vctl fell from the preset to 0.949 V about 4 us after release and the envelope
+   overshot to 221.5 mV (10%), because the mean that the rectifier reads out_bp against had charged to the
+   held out_bp, 190 mV above where it runs. The mean is now held at vcm by a transmission gate until
+   release, the part of attempt 3 that the loop needs. The same run then rises from 190 mV at release to
+   201.5 mV with no overshoot and stops at 100.5 us against 110.5 us (settle_us 18.3 us both), and
+   ss_cold, code 15 settles at 46.8 against 53.7 us and stops at 140.5 against 145.5 us. What is left of
+   the tail is the preset error. agcstep at tt reads 14.1% (code 0) and 14.0% (code 15), ss_cold 52.0 and
+   40.4%. signoff sim osc and agcstep, filter extracted, before commit of the change.
+
+Follower node ran away on the supply ramp
+   osc at ss_cold, code 13 stopped at 143 ns ("timestep too small, trouble with node vdd") in the CI run
+   of commit 75f7738. With every node saved, the node between the two long pull-downs of snoq_follower's
+   off state went from 1.8 to 4.7 to 8.2 V in the last three steps while vdd passed 0.6 to 0.8 V. Both
+   devices are off below their threshold at -40 C, and the node had no capacitance of its own, so only
+   their gates coupled it to the ramp. It now has the wire load that every other inner node has, and the
+   same deck runs to its end (stop at 145.5 us). No other run stopped there, so the node was marginal
+   before the new bias and chain devices changed the matrix.
+
+Sign-off over its CPU budget again
+   The CI run of commit 75f7738 took 3.60 CPU-hours and 27.7 minutes on 8 cores, against 1.64 and 12.6
+   for commit e013863. Side by side over the first 60 us of osc at tt, code 7 (20 ns steps, one core
+   each), the old and new circuits took 47.0 and 57.3 s, with 7658 and 8248 equations and 3157 and
+   3170 time points, so each step costs 22% more with the new power-good, supply comparator, bandpass
+   tap and chain bias filters. The six osc runs on the supply ramp add 1090 us of simulated time, and
+   the osc runs together simulated 9870 us. We held the detector's mean at release (note above), which
+   shortens the runs, and moved agcstep to 20 ns steps: tt and ss_cold at codes 0 and 15 read 14.40,
+   13.80, 52.22 and 39.92% against 14.11, 14.01, 52.02 and 40.41% at 10 ns.
 
 Blocks
 ------

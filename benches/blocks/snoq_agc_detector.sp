@@ -23,7 +23,7 @@ cpad out_bp 0 2p
 relec out_bp electrode 100
 celec electrode 0 10p
 
-xdut vdd 0 out_bp vcm vpk vcmref nbias pbias det rep snoq_agc_detector
+xdut vdd 0 out_bp vcm vpk vcmref nbias pbias 0 vdd det rep snoq_agc_detector
 * the integrator holds its input at vcm
 vdet det cm0 0
 vrep rep cm0 0
