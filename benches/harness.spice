@@ -19,10 +19,13 @@ Vsense supply supply_sensed 0
 Rsupply supply_sensed vdd 1
 Ven en_source 0 pwl(0 0 {tsupply} {entied*vdd} {tenable} {entied*vdd} {tenable+10n} {vdd})
 Ren en_source en 1k
-Vcode0 code0_source 0 pwl(0 {vdd*bit0} {trecode} {vdd*bit0} {trecode+10n} {vdd*rebit0})
-Vcode1 code1_source 0 pwl(0 {vdd*bit1} {trecode} {vdd*bit1} {trecode+10n} {vdd*rebit1})
-Vcode2 code2_source 0 pwl(0 {vdd*bit2} {trecode} {vdd*bit2} {trecode+10n} {vdd*rebit2})
-Vcode3 code3_source 0 pwl(0 {vdd*bit3} {trecode} {vdd*bit3} {trecode+10n} {vdd*rebit3})
+* The code pins rise with the supply, as from a host on the same rail. Held at vdd from
+* time zero, the code gates sat 2.7 V above a 0.8 V supply and ngspice stopped at ss_cold,
+* codes 10, 12 and 13.
+Vcode0 code0_source 0 pwl(0 0 {tsupply} {vdd*bit0} {trecode} {vdd*bit0} {trecode+10n} {vdd*rebit0})
+Vcode1 code1_source 0 pwl(0 0 {tsupply} {vdd*bit1} {trecode} {vdd*bit1} {trecode+10n} {vdd*rebit1})
+Vcode2 code2_source 0 pwl(0 0 {tsupply} {vdd*bit2} {trecode} {vdd*bit2} {trecode+10n} {vdd*rebit2})
+Vcode3 code3_source 0 pwl(0 0 {tsupply} {vdd*bit3} {trecode} {vdd*bit3} {trecode+10n} {vdd*rebit3})
 Rcode0 code0_source code0 1k
 Rcode1 code1_source code1 1k
 Rcode2 code2_source code2 1k

@@ -97,8 +97,12 @@ xcompmirror compout compdiode vdd vdd sg13_hv_pmos w=4u l=4u
 xcompreset compout pgoodb vss vss sg13_hv_nmos w=1u l=0.5u ; not good before pgood
 * 2 uA into 0.5 pF slews compout over about 1 us, for the gates behind it.
 xccompout compout vss cap_cmim w=18.3u l=18.3u
-xsupinvp supplyb compout vdd vdd sg13_hv_pmos w=1u l=4u ; long, compout moves slowly
-xsupinvn supplyb compout vss vss sg13_hv_nmos w=1u l=4u
+xsupinvp supplyfast compout vdd vdd sg13_hv_pmos w=1u l=4u ; long, compout moves slowly
+xsupinvn supplyfast compout vss vss sg13_hv_nmos w=1u l=4u
+* Slewed to about 1 us like release. Unslewed, supplyb fell 0.8 V in 40 ns through the
+* hysteresis loop, and ngspice stopped there at ff_hot, codes 7 and 14.
+xsupplyslew supplyfast supplyb vss rppd w=0.5u l=48u b=19 ; 500 kOhm
+xcsupplyb supplyb vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xsupgoodp supplygood supplyb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsupgoodn supplygood supplyb vss vss sg13_hv_nmos w=1u l=0.5u
 * readyb = nand(pgood, supplygood)
@@ -144,7 +148,7 @@ xwdivtap divtap vss cparasitic c=5f
 xwdivlow divlow vss cparasitic c=5f
 xwcomptail comptail vss cparasitic c=5f
 xwcompdiode compdiode vss cparasitic c=5f
-xwsupplyb supplyb vss cparasitic c=5f
+xwsupplyfast supplyfast vss cparasitic c=5f
 xwsupplygood supplygood vss cparasitic c=5f
 xwreadyb readyb vss cparasitic c=5f
 xwreadymid readymid vss cparasitic c=5f
