@@ -25,7 +25,7 @@ class RunError(Exception):
 
 # the stop rule of span.sp
 STEADY = f"""stop when time > 30u
-tran 10n {LIMIT_US}u 0 10n uic
+tran 20n {LIMIT_US}u 0 20n uic
 let check = 30u
 let limit = {LIMIT_US}u
 let steady = 0

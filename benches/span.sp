@@ -17,7 +17,8 @@ foreach run 0 15
   alterparam code=$run
   reset
   stop when time > 30u
-  tran 10n 150u 0 10n uic
+  * 20 ns steps read the ratio 0.10 to 0.14% below 10 ns at tt and ss_cold.
+  tran 20n 150u 0 20n uic
   let check = 30u
   let limit = 150u
   let steady = 0

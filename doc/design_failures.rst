@@ -401,15 +401,32 @@ Follower node ran away on the supply ramp
    same deck runs to its end (stop at 145.5 us). No other run stopped there, so the node was marginal
    before the new bias and chain devices changed the matrix.
 
+Supply comparator edge and code pins stopped runs
+   The CI run of commit 9e803d6 lost osc at ff_hot, codes 7 and 14, and span at ff_hot near 7.97 us with
+   "timestep too small", and stab's transient operating point at ff_hot ended where no loop crossed
+   over. With every node saved, supplyb fell 0.8 V in 40 ns as the comparator tripped, through the
+   hysteresis switch that it drives back into the divider. It is now slewed to about 1 us like release
+   (500 kOhm and 2 pF), and the same osc deck and stab at ff_hot run through (stab 60.1 deg). The same
+   run lost osc at ss_cold, codes 10 and 13, at 143 ns, and a check of the first 20 us of all 32 osc
+   runs at ss_cold and ff_hot with the slewed supplyb lost code 12 there. Every one had code3 high. The
+   harness held the code pins at vdd from time zero, so the gates of code3's switches sat 2.7 V above a
+   supply of 0.8 V. The code pins now rise with the supply, as a host on the same rail drives them, and
+   the three decks run through. A part should not see its code pins above its supply either.
+
 Sign-off over its CPU budget again
    The CI run of commit 75f7738 took 3.60 CPU-hours and 27.7 minutes on 8 cores, against 1.64 and 12.6
-   for commit e013863. Side by side over the first 60 us of osc at tt, code 7 (20 ns steps, one core
+   for commit e013863, and that of commit 9e803d6 3.87 CPU-hours with the runs lost that the note above
+   tells of. Side by side over the first 60 us of osc at tt, code 7 (20 ns steps, one core
    each), the old and new circuits took 47.0 and 57.3 s, with 7658 and 8248 equations and 3157 and
    3170 time points, so each step costs 22% more with the new power-good, supply comparator, bandpass
    tap and chain bias filters. The six osc runs on the supply ramp add 1090 us of simulated time, and
    the osc runs together simulated 9870 us. We held the detector's mean at release (note above), which
-   shortens the runs, and moved agcstep to 20 ns steps: tt and ss_cold at codes 0 and 15 read 14.40,
-   13.80, 52.22 and 39.92% against 14.11, 14.01, 52.02 and 40.41% at 10 ns.
+   shortens the runs, and moved agcstep, span and drift to 20 ns steps, side by side with 10 ns on the
+   same commit. agcstep at tt and ss_cold, codes 0 and 15, read 14.40, 13.80, 52.22 and 39.92% against
+   14.11, 14.01, 52.02 and 40.41%. span read 2.0998 and 2.1092 against 2.1027 and 2.1113 (tt, ss_cold),
+   fo 0.04% lower at code 0 and 0.18% at code 15. drift at ss_cold chose the same code, with a drift of
+   4.129 against 4.136% and a trim error of 0.317 against 0.222%, fo 0.1% lower. The drift runs at
+   ss_cold took 9 against 13 minutes of wall time.
 
 Blocks
 ------

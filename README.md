@@ -16,8 +16,8 @@ schematics with the kit's junction areas and estimated wire loads.
 ## Block diagram
 
 ```
-                 vref                                   en
-                  |                                      |
+                 vref ------------------------------+   en
+                  |                                 |    |
              snoq_ref -- vcm (filtered), vcmref,    snoq_bias -- nbias, pbias,
                          vpk, vkick, vpreset                     pgood, release
                                                       code3..0
@@ -30,7 +30,7 @@ schematics with the kit's junction areas and estimated wire loads.
         |  lp                 |  bp ---------------------+
         |                     +--> snoq_damp <-- vctl -- snoq_agc <-- out_bp
         v                     v                                          |
-   snoq_outbuf (code)    snoq_outbuf (code 0) -----------------------------+
+   snoq_outbuf (code)    snoq_outbuf (bandpass tap) -----------------------+
         |                     |
       out_lp                out_bp
 ```
@@ -41,9 +41,23 @@ replica at 2/pi of 200 mV. It integrates the difference and sets the tail of a d
 through a linear V-to-I. The va lag that grows with K is cancelled at its source by an MIM across the
 degeneration of every gm1 and gmb unit. VCM follows vref only through a second-order rppd-MIM filter that is
 shorted until release, and the damping preset is a tap of the filtered VCM, so a vref step moves the amplitude
-target at once and the operating points slowly. The enable pin, and inside snoq_bias the power-good sense and
-release, are slewed to about 1 us, which keeps every gate behind them switching over several of the
-simulator's time steps (see the failure notes).
+target at once and the operating points slowly. Until release the detector's mean is held at VCM, so the
+kicked start is read as the amplitude it is. The enable pin, and inside snoq_bias the power-good sense,
+the supply comparator and release, are slewed to about 1 us, which keeps every gate behind them switching
+over several of the simulator's time steps (see the failure notes).
+
+Power-good compares the beta multiplier's wide branch with 6/5 of its diode branch. The wide branch sinks
+four times the diode's current near zero and the same at the operating point, so pgood rises near half the
+settled current at any supply and temperature, with no reference of its own. Release waits about 12 us after
+both pgood and supply good, a divider of vdd against vref that rises at 2.55 V and falls at 2.40 V, so a part
+with en tied to vdd starts only once the supply has headroom. Supply good therefore needs vref present.
+
+The two output chains are the same cell. The lowpass chain takes tap sqrt((4 + k)/19) of a 20 kOhm string,
+corrected by the filter's own |lp|/|bp| at each code, and the bandpass chain a tap of its own at 0.4404
+behind switches that match the tree, so the outputs agree within a fraction of a percent. A 1.5 ns rppd-MIM
+lag ahead of the bandpass tap takes up the filter's lag of lp and the VCM ripple that reaches the lowpass
+chain, and centres the quadrature at typical. The output amplifiers take their bias through 2.5 MOhm and
+1 pF, which keeps the oscillation on the shared bias lines out of the two chains.
 
 ## Pins
 
@@ -53,7 +67,7 @@ simulator's time steps (see the failure notes).
 | vss | ground | |
 | en | input | high runs, low powers down and holds the amplitude loop in reset, slewed to about 1 us on chip |
 | code3 to code0 | input | static frequency code, vdd logic levels |
-| vref | input | 1.2 V from the host bandgap, sets the amplitude at once and VCM slowly |
+| vref | input | 1.2 V from the host bandgap, sets the amplitude at once, VCM slowly and the supply-good threshold |
 | out_lp | output | lowpass (cosine) electrode drive, 200 mV peak around VCM |
 | out_bp | output | bandpass (sine) electrode drive, leads out_lp by 90 degrees |
 
