@@ -105,11 +105,15 @@ xsupplyslew supplyfast supplyb vss rppd w=0.5u l=48u b=19 ; 500 kOhm
 xcsupplyb supplyb vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xsupgoodp supplygood supplyb vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsupgoodn supplygood supplyb vss vss sg13_hv_nmos w=1u l=0.5u
-* readyb = nand(pgood, supplygood)
-xreadyp1 readyb pgood vdd vdd sg13_hv_pmos w=1u l=0.5u
-xreadyp2 readyb supplygood vdd vdd sg13_hv_pmos w=1u l=0.5u
-xreadyn1 readyb pgood readymid vss sg13_hv_nmos w=2u l=0.5u
+* readyb = nand(pgood, supplygood), slewed
+xreadyp1 readyfast pgood vdd vdd sg13_hv_pmos w=1u l=0.5u
+xreadyp2 readyfast supplygood vdd vdd sg13_hv_pmos w=1u l=0.5u
+xreadyn1 readyfast pgood readymid vss sg13_hv_nmos w=2u l=0.5u
 xreadyn2 readymid supplygood vss vss sg13_hv_nmos w=2u l=0.5u
+* Unslewed, readyb switched the delay and release gates within one step as supplygood
+* rose, and ngspice stopped at tt, code 2.
+xreadyslew readyfast readyb vss rppd w=0.5u l=48u b=19 ; 500 kOhm
+xcreadyb readyb vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * release, about 12 us after pgood and supply good: a pbias copy into 1.5 pF, restarted
 * while either is low. The references charge C1 and C2 through the hold switches and
 * must settle before release. On a slow supply ramp pgood comes well below 2.7 V, where
@@ -150,7 +154,7 @@ xwcomptail comptail vss cparasitic c=5f
 xwcompdiode compdiode vss cparasitic c=5f
 xwsupplyfast supplyfast vss cparasitic c=5f
 xwsupplygood supplygood vss cparasitic c=5f
-xwreadyb readyb vss cparasitic c=5f
+xwreadyfast readyfast vss cparasitic c=5f
 xwreadymid readymid vss cparasitic c=5f
 xwnor1 nor1 vss cparasitic c=5f
 xwnor2 nor2 vss cparasitic c=5f

@@ -413,6 +413,12 @@ Supply comparator edge and code pins stopped runs
    supply of 0.8 V. The code pins now rise with the supply, as a host on the same rail drives them, and
    the three decks run through. A part should not see its code pins above its supply either.
 
+   The CI run of commit f3041d0 then lost osc at tt, code 2, at 11.0 us, where supplygood rose and the
+   NAND behind it switched the release delay's gates within one step, the hazard of "Timestep too small
+   at every fast logic edge". readyb is now slewed to about 1 us too. The first 25 us of all 48 osc
+   runs at the three corners, the first 36 us at ss_cold, where release comes later, and the first 25 us
+   of the 32 mismatch runs then complete.
+
 Sign-off over its CPU budget again
    The CI run of commit 75f7738 took 3.60 CPU-hours and 27.7 minutes on 8 cores, against 1.64 and 12.6
    for commit e013863, and that of commit 9e803d6 3.87 CPU-hours with the runs lost that the note above
