@@ -173,8 +173,13 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - pgood at ff, -40 C, 3.6 V: the weak reference grows with (vdd - Vt)^2, so the comparison trips at 94%
        of the core current. In 12 mismatch samples two never assert pgood and one asserts after 22.4 us.
      - dead parts at a corner no row runs
-     - Not mended yet. A floor that does not move with vdd, or a comparison against one weak unit.
-     - A review run of biasstart at that corner. Pending.
+     - pgood compares the wide branch's current (read from pbias) with 6/5 of the diode's (an nbias unit).
+       The wide branch sinks four times the diode's current near zero and the same at the operating point,
+       so the trip is a fixed point of the core's own curve, near half the settled current at any supply.
+     - Sign-off rows pgood_trip, bias_startup_ff_cold and pgood_trip_ff_cold (biasstart, schematic of
+       snoq_bias): trip 55.0% (tt), 56.7% (ss_cold), 55.2% (ff_hot), and at ff, 3.6 V, -40 C over 16
+       mismatch samples 35.6 to 57.3% with power-good at most 3.05 us after enable (CI run of commit
+       61d23dd), met.
    * - 22
      - The preset misses the settled damping by 0.35 to 1.38 uS over codes and corners, and by up to
        2.35 uS in the mismatch run.
@@ -242,13 +247,21 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - osc steps at up to 20 ns and stops once its envelope has been still over the span it measures, span
        and drift stop once fo is steady, and the extracted cell has fewer devices.
      - The CI run of commit e013863 on a clean clone took 1.64 CPU-hours and 12.6 minutes on 8 cores,
-       against 4.75 CPU-hours and 37 minutes for commit 6e90bba, met.
+       against 4.75 CPU-hours and 37 minutes for commit 6e90bba. With power-good, the supply comparator,
+       the balanced chains and the supply-ramp runs, the CI run of commit 61d23dd took 4.24 CPU-hours and
+       32.6 minutes, over the line again (pending, ci_cpu, failure notes).
    * - 31
      - out_lp reads 4 to 6% below out_bp and the quadrature sits late at 90.2 to 91.1 deg.
      - a third of the amplitude margin on one output
-     - Not worked on yet. The outputs are to be balanced within 2% and the quadrature centred within
-       0.5 deg at tt.
-     - Pending. Sign-off with the filter extracted: quadrature 89.91 to 91.04 deg at the corners.
+     - The errors were split on saved nodes first (failure notes). The filter's |lp|/|bp| falls 2.4 to 4.3%
+       short of its ideal, and the bandpass chain shared the lowpass string, so out_bp now takes a tap of
+       its own at 0.4404 and the lowpass taps follow the filter's ratio. The output amplifiers take
+       filtered bias, and a 1.5 ns rppd-MIM lag ahead of the bandpass tap takes up the lag of lp and the
+       VCM ripple in the lowpass chain.
+     - Sign-off rows balance (every code and corner) and quadrature_typical (tt, codes 0 and 15), filter
+       extracted. CI run of commit 61d23dd: balance -0.09 to 0.07% over every code and corner,
+       quadrature 89.72 and 90.18 deg at tt, 89.71 to 90.25 deg at the corners and 89.61 to 90.50 deg in
+       the mismatch run, met.
    * - 32
      - A faster zero breaks the overshoot row and a faster crossover the ripple budget.
      - blocks agc_stability
@@ -264,7 +277,9 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - The run stops once the envelope of both outputs has been still over max(20 us, nine periods), so
        the eight measured periods lie inside the still window.
      - Sign-off with the filter extracted: osc stops 55 to 135 us after enable at the corners and 70 to
-       145 us in the mismatch run. Pending (osc_run_length), three attempts in the failure notes.
+       145 us in the mismatch run (commit e013863), and 45.5 to 145.5 us after the supply on commit 61d23dd,
+       where the detector's mean is held until release. Pending (osc_run_length), three attempts in the
+       failure notes.
    * - 34
      - A per-code vpreset changes nothing, and mismatch spreads the settled damping.
      - blocks the fast settling
@@ -283,8 +298,13 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
    * - 36
      - On a slow supply ramp release comes below 2.7 V.
      - parts with en tied to vdd start badly
-     - Not worked on yet. Release to wait for the supply itself.
-     - Pending (release_ramp).
+     - Release waits about 12 us after both pgood and supply good, a divider of vdd against vref that
+       rises at 2.55 V and falls at 2.40 V. Its output and the ready gate behind it are slewed like release.
+     - Sign-off rows release_supply, supply_good_threshold and supply_good_threshold_mismatch (biasstart on
+       a 33 mV/us ramp): release at 2.70 (ss_cold, whose supply ends there) to 3.02 V, threshold 2.545 to
+       2.547 V and 2.538 to 2.554 V over 16 samples. Row startup_ramp (osc on a 100 us ramp with en tied
+       to vdd, codes 0 and 15, filter extracted): 5.6 to 41.2 us from vdd reaching 2.7 V. CI run of
+       commit 61d23dd, met.
 
 The fast gear of finding 32 was written up as a change of the amplitude loop (three times the detector's
 gain and a third of the zero resistor for about 12 us after release) and read by one reviewer with no

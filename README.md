@@ -73,7 +73,7 @@ chain, and centres the quadrature at typical. The output amplifiers take their b
 
 ## Results
 
-The figures below come from the sign-off run of `make test` in the `.ci/run` of commit e013863 (`signoff run
+The figures below come from the sign-off run of `make test` in the `.ci/run` of commit 61d23dd (`signoff run
 signoff/snoq.toml`), with the filter extracted and every other block as its schematic. signoff's own table
 says "on the schematic" for every row, since most blocks are schematics. Its notes list the blocks
 simulated from their netlist, and snoq_filter is not among them. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V
@@ -86,39 +86,43 @@ f0 row and the layout fault caught.
 |---|---|---|---|---|
 | fo_code0 | 304 to 336 kHz | 328.7 kHz | osc, tt, code 0 | met |
 | fo_code15 | 662 to 732 kHz | 690.3 kHz | osc, tt, code 15 | met |
-| span | at least 1.8 | 2.102 (tt), 2.112 (ss_cold), 2.084 (ff_hot) | span | met |
-| startup | at most 100 us | 12.8 to 49.0 us | osc, codes 0 and 15 | met |
-| quadrature | 88 to 92 deg | 89.91 to 91.04 deg | osc, codes 0 and 15 | met |
-| quadrature_mismatch | 88 to 92 deg | 89.80 to 91.23 deg | osc, tt, 16 samples, codes 0 and 15 | met |
-| thd | at most 1.5% | 0.085 to 0.198% | osc, codes 0 and 15 | met |
-| thd_stretch | at most 0.5% | 0.101% (code 0), 0.152% (code 15) | osc, tt | met |
-| amplitude | 170 to 230 mV | 189.3 to 202.0 mV | osc, every code | met |
-| amplitude_mismatch (ours) | 170 to 230 mV | 184.7 to 210.2 mV | osc, tt, 16 samples, codes 0 and 15 | met |
-| settled (ours) | at most 1% | 0.21 to 0.58% | osc, every code | met |
-| settled_mismatch (ours) | at most 1% | 0.25 to 0.59% | osc, tt, 16 samples | met |
-| detector_offset (ours) | at most 3 mV sigma | 1.54 mV sigma | detector, tt, 30 samples | met |
-| supply_current | at most 500 uA | 270.9 to 330.8 uA | osc, tt, every code | met |
-| stability | at least 45 deg | 57.6 (tt), 58.4 deg (ff_hot), no figure at ss_cold | stab, 13 loops | open, the operating point fails at ss_cold |
-| agc_stability | at most 20% | 31.0 and 12.9% (tt), 36.5 and 51.9% (ss_cold), 10.3 and 2.4% (ff_hot) | agcstep, codes 0 and 15 | open |
-| bias_startup | at most 10 us | 0 to 4.81 us | biasstart | met |
-| trim | at most 5% | 2.50% (tt), 0.20% (ss_cold), 1.52% (ff_hot) | drift | met |
-| drift | at most 5% | 4.12% (tt), 4.11% (ss_cold), 4.12% (ff_hot) | drift | met |
-| fo_untrimmed (stretch) | 304 to 336 kHz | 328.7 (tt), 273.7 (ss_cold), 392.1 kHz (ff_hot) | osc, code 0 | trimmed away |
+| span | at least 1.8 | 2.100 (tt), 2.109 (ss_cold), 2.079 (ff_hot) | span | met |
+| startup | at most 100 us | 15.3 to 53.9 us | osc, codes 0 and 15 | met |
+| startup_ramp (ours) | at most 100 us | 5.6 to 41.2 us from vdd reaching 2.7 V | osc on a 100 us supply ramp, en tied to vdd, codes 0 and 15 | met |
+| quadrature | 88 to 92 deg | 89.71 to 90.25 deg | osc, codes 0 and 15 | met |
+| quadrature_typical (ours) | 89.5 to 90.5 deg | 89.72 (code 0), 90.18 deg (code 15) | osc, tt | met |
+| quadrature_mismatch | 88 to 92 deg | 89.61 to 90.50 deg | osc, tt, 16 samples, codes 0 and 15 | met |
+| thd | at most 1.5% | 0.100 to 0.212% | osc, codes 0 and 15 | met |
+| thd_stretch | at most 0.5% | 0.117% (code 0), 0.163% (code 15) | osc, tt | met |
+| amplitude | 170 to 230 mV | 199.6 to 202.1 mV | osc, every code | met |
+| balance (ours) | -2 to 2% | -0.09 to 0.07% | osc, every code | met |
+| amplitude_mismatch (ours) | 170 to 230 mV | 195.3 to 210.8 mV | osc, tt, 16 samples, codes 0 and 15 | met |
+| settled (ours) | at most 1% | 0.16 to 0.57% | osc, every code | met |
+| settled_mismatch (ours) | at most 1% | 0.17 to 0.56% | osc, tt, 16 samples | met |
+| detector_offset (ours) | at most 3 mV sigma | 1.36 mV sigma | detector, tt, 30 samples | met |
+| supply_current | at most 500 uA | 276.5 to 336.4 uA | osc, tt, every code | met |
+| stability | at least 45 deg | 59.2 (tt), 60.1 deg (ff_hot), no figure at ss_cold | stab, 13 loops | open, the operating point fails at ss_cold |
+| agc_stability | at most 20% | 35.2 and 25.1% (tt), 52.9 and 48.2% (ss_cold), 4.8 and 2.7% (ff_hot) | agcstep, codes 0 and 15 | open |
+| bias_startup | at most 10 us | 0 to 6.29 us | biasstart | met |
+| bias_startup_ff_cold (ours) | at most 10 us | 0 to 3.05 us | biasstart, ff, 3.6 V, -40 C, 16 samples | met |
+| pgood_trip (ours) | 30 to 70% | 55.0 (tt), 56.7 (ss_cold), 55.2% (ff_hot) | biasstart | met |
+| pgood_trip_ff_cold (ours) | 30 to 70% | 35.6 to 57.3% | biasstart, ff, 3.6 V, -40 C, 16 samples | met |
+| release_supply (ours) | at least 2.5 V | 2.70 (ss_cold) to 3.02 V | biasstart, 33 mV/us ramp | met |
+| supply_good_threshold (ours) | 2.45 to 2.65 V | 2.545 to 2.547 V | biasstart | met |
+| supply_good_threshold_mismatch (ours) | 2.45 to 2.65 V | 2.538 to 2.554 V | biasstart, ff, 3.6 V, -40 C, 16 samples | met |
+| trim | at most 5% | 2.38% (tt), 0.32% (ss_cold), 1.64% (ff_hot) | drift | met |
+| drift | at most 5% | 4.16% (tt), 4.12% (ss_cold), 4.12% (ff_hot) | drift | met |
+| fo_untrimmed (stretch) | 304 to 336 kHz | 328.7 (tt), 273.8 (ss_cold), 392.1 kHz (ff_hot) | osc, code 0 | trimmed away |
 | model_agreement | at most 3% | | | the model is not built yet |
 
-Every osc, drift and span run completes. The osc runs stop 55 to 135 us after enable (the longest at
-ss_cold), and 70 to 145 us in the mismatch run. The settled vctl lies between 1.04 and 1.37 V over the codes
-and corners (1.02 to 1.21 V in the mismatch run), against the preset of 1.175 V.
+Every osc, drift and span run completes. The osc runs stop 45.5 to 145.5 us after the supply at the
+three corners, and 140 to 225 us on the 100 us supply ramp. stab gave 59.2 deg (tt) and 60.1 deg (ff_hot)
+worst over 13 loops in this run. The two open locked rows and the plan's figures not yet met stand in `signoff/pending` with their
+attempts.
 
-Two locked rows are open with the filter extracted. agcstep now steps vref at 100 us, once the start has
-settled at every code and corner. With the step at 60 us the start was still moving at some corners, and the
-figure depended on that as much as on the loop (22.9% at ss_cold, code 0, and no figure at ff_hot, code 15,
-on commit a468e87). The loop overshoots more than its plan, and three changes of the loop filter did not
-mend it (failure notes). stab's operating point fails at ss_cold with the extracted filter, and the same
-bench gives 62.6 deg there with the filter's schematic. Both stand in `signoff/pending` with their attempts.
-
-fo against code at the three corners (osc runs of the same sign-off run, filter extracted, drawn by
-`python3 doc/plots.py fo build/signoff/snoq/spec doc/fo_code.png`):
+fo against code at the three corners (osc runs of the sign-off run of commit e013863, filter extracted, drawn
+by `python3 doc/plots.py fo build/signoff/snoq/spec doc/fo_code.png`; not redrawn since, and fo moved by
+less than 0.1% in this run):
 
 ![fo against code](doc/fo_code.png)
 
@@ -132,19 +136,22 @@ The benches' run length and step were chosen by side-by-side runs with the filte
 | Bench | Change | Figures against the benches before | CPU |
 |---|---|---|---|
 | osc | 20 ns steps, stops once the envelope has been still over the span it measures | fo 0.03 to 0.26% lower, amplitude within 0.55 mV, THD within 0.007%, quadrature within 0.015 deg | 46% less |
-| span | stops once fo is steady | fo within 0.055%, ratio within 0.07% | 30% less |
-| drift | stops once fo is steady | fo within 0.05%, trim and drift within 0.03 points | 18% less |
+| span | stops once fo is steady, 20 ns steps | fo within 0.055%, ratio within 0.07%; at 20 ns the ratio 0.10 to 0.14% lower | 30% less, before the step change |
+| drift | stops once fo is steady, 20 ns steps | fo within 0.05%, trim and drift within 0.03 points; at 20 ns the same code, drift within 0.01 points | 18% less, then 9 against 13 minutes at ss_cold |
+| agcstep | 20 ns steps | overshoot within 0.5 points at tt and ss_cold, codes 0 and 15 | half the time points |
 
 Outside CI, the crossings (`make crossings`) were last run on commit 6e90bba and the review benches
 (`make review`) on commit 3b789f1, both with the filter's schematic. Their figures are in the design review.
-They were not run again with the filter extracted.
+They were not run again with the filter extracted. The review benches excess, damp, outbuf, thd and refstep
+were run once at tt on commit 9c26f72 to check the new ports, and completed.
 
-The last `.ci/run` on a clean clone of commit e013863 with an empty HOME took 757 s (12.6 minutes) of wall
-time on this machine's 8 cores and 1.64 CPU-hours (5908 s, user and system time of all its processes, as
+The last `.ci/run` on a clean clone of commit 61d23dd with an empty HOME took 1956 s (32.6 minutes) of wall
+time on this machine's 8 cores and 4.24 CPU-hours (15248 s, user and system time of all its processes, as
 `.ci/run` prints it from the shell's `times` and as `/usr/bin/time -v` measured it), and ended with
-snoq_filter SIGNOFF PASS and snoq SIGNOFF OPEN. The CI run of commit 6e90bba, with the filter's schematic
-and the older benches, took 4.75 CPU-hours and 37 minutes. On a 2-core machine 1.64 CPU-hours would take
-about 50 minutes if that machine's cores are as fast as these.
+snoq_filter SIGNOFF PASS and snoq SIGNOFF OPEN. That is over the 3.5 CPU-hours that a 2-core machine can
+finish in 120 minutes (pending, ci_cpu). The CI run of commit e013863 took 1.64 CPU-hours and 12.6 minutes.
+Since then each simulated step costs 22% more, six osc runs on the supply ramp and a 16-sample biasstart run
+were added, and the osc runs last longer (failure notes, sign-off over its CPU budget again).
 
 ## Tools and commands
 
@@ -157,8 +164,9 @@ each row judged at its own codes:
 
     make typical
 
-It draws the filter first and exits 0 when every row is met at typical. In a fresh clone it took 1 minute
-43 s of wall time on 8 cores (12.7 CPU-minutes).
+It draws the filter first and exits 0 when every row is met at typical. In a fresh clone of commit e013863
+it took 1 minute 43 s of wall time on 8 cores (12.7 CPU-minutes). It now also runs the two supply-ramp runs
+at tt and was not timed again.
 
 Run the tests, the layout, our own rule check and both sign-off configurations:
 
