@@ -167,8 +167,9 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - a row can pass on a false circuit
      - stab takes every amplifier from cells/, its loops broken in the bench, the vcm follower held and
        released.
-     - Sign-off row stability, with KLU and the filter extracted: 57.6 deg (tt) and 58.4 deg (ff_hot) worst
-       over 13 loops. No figure at ss_cold, where the operating point fails (pending).
+     - Sign-off row stability, with KLU and the filter extracted: 59.2 deg (tt) and 60.1 deg (ff_hot) worst
+       over 13 loops in the CI run of commit 61d23dd. No figure at ss_cold, where the operating point fails
+       and the bench now stops (pending, failure notes).
    * - 21
      - pgood at ff, -40 C, 3.6 V: the weak reference grows with (vdd - Vt)^2, so the comparison trips at 94%
        of the core current. In 12 mismatch samples two never assert pgood and one asserts after 22.4 us.
@@ -270,7 +271,8 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - agcstep with the step at 100 us, once the start has settled, with the filter extracted: 31.0% (tt,
        code 0), 36.5 and 51.9% (ss_cold), 2.4 to 12.9% elsewhere, against 20%. The earlier figures were
        read against a start that was still moving at 60 us. A higher zero resistor rang, twice Ci read up
-       to 30.4% and lengthened osc (failure notes). Pending.
+       to 30.4% and lengthened osc (failure notes). On commit 61d23dd (20 ns steps, detector mean held
+       until release) 35.2 and 25.1% at tt, 52.9 and 48.2% at ss_cold, 4.8 and 2.7% at ff_hot. Pending.
    * - 33
      - An osc run cannot stop by 70 us, and the measured periods were read after the still window.
      - a budget that cannot close
