@@ -56,7 +56,7 @@ review-start: deps
 crossings: deps layout
 	status=0; for corner in $(CROSSINGS); do \
 		signoff sim $(REVIEW) osc --corner $$corner --samples 0 --at code=0,15 --out build/crossings/osc_$$corner || status=1; \
-		signoff sim $(REVIEW) biasstart detector lag damp outbuf stab --corner $$corner --samples 0 \
+		signoff sim $(REVIEW) biasstart bias detector lag damp outbuf stab --corner $$corner --samples 0 \
 			--out build/crossings/blocks_$$corner || status=1; \
 	done; exit $$status
 
