@@ -21,7 +21,7 @@ set tied = "$&tied"
 let supply = @vsupply[pwl]
 let ramped = supply[2]
 * the en pin's edge or the supply ramp, then release and a few us of running
-let tstop = 40u
+let tstop = 32u
 if tied > 0
   let tstop = ramped + 30u
 end

@@ -20,8 +20,8 @@ Xagc vdd vss enable release out_bp vpk vcmref vcm vpreset nbias pbias vctl snoq_
 Xdamp vdd vss bp vcm vctl vpreset nbias pbias snoq_damp
 
 * output chains; the bandpass chain is the same cell on its own tap
-Xoutlp vdd vss lp code0 code1 code2 code3 vss vcm nbias pbias out_lp snoq_outbuf
-Xoutbp vdd vss bp vss vss vss vss vdd vcm nbias pbias out_bp snoq_outbuf
+Xoutlp vdd vss lp code0 code1 code2 code3 vss vcm release nbias pbias out_lp snoq_outbuf
+Xoutbp vdd vss bp vss vss vss vss vdd vcm release nbias pbias out_bp snoq_outbuf
 
 * supply decoupling, 10 pF of MIM
 Xdecap vdd vss cap_cmim w=81.6u l=81.6u

@@ -33,7 +33,7 @@ rb3 b3 code3 1k
 * the filter node through 10 kOhm
 vin source vcm sin(0 {amplitude} {freq})
 rin source in 10k
-xbuf chainvdd 0 in code0 code1 code2 code3 0 vcm nbias pbias out snoq_outbuf
+xbuf chainvdd 0 in code0 code1 code2 code3 0 vcm release nbias pbias out snoq_outbuf
 * electrode
 cpad out 0 2p
 rel out el 100

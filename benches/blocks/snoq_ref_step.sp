@@ -27,8 +27,8 @@ xatten bp bpa vcm 0 snoq_atten
 * Held, its switches load vcm and vpreset more than the running loop does.
 xagc vdd 0 en 0 out_bp vpk vcmref vcm vpreset nbias pbias vctl snoq_agc
 xdamp vdd 0 bp vcm vctl vpreset nbias pbias snoq_damp
-xoutlp vdd 0 signal vdd vdd vdd vdd 0 vcm nbias pbias out_lp snoq_outbuf
-xoutbp vdd 0 signal 0 0 0 0 vdd vcm nbias pbias out_bp snoq_outbuf
+xoutlp vdd 0 signal vdd vdd vdd vdd 0 vcm release nbias pbias out_lp snoq_outbuf
+xoutbp vdd 0 signal 0 0 0 0 vdd vcm release nbias pbias out_bp snoq_outbuf
 * electrodes
 cpadlp out_lp 0 2p
 relp out_lp elp 100
