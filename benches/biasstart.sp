@@ -1,6 +1,6 @@
 snoq_bias start in the whole circuit, from the en pin or on a slow supply ramp
-* The whole circuit loads nbias and pbias while the core starts, among them the output
-* chains' filtered bias. A lumped 5 pF in its place gave power-good half as late at ss_cold.
+* The whole circuit loads nbias and pbias while the core starts, the output chains' bias
+* filters among them, whose resistive current a lumped capacitor does not model.
 .param code=0
 .include $ROOT/benches/harness.spice
 Vref vref_source 0 1.2

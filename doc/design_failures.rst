@@ -515,6 +515,22 @@ Supply good lagged a slow ramp
    2.59 to 2.62 V on the ramp at the three corners. The rest of the lag is the comparator's, whose small
    overdrive near the threshold charges 0.5 pF slowly.
 
+Power-good came late under the output chains' bias filters
+   biasstart loaded snoq_bias with 5 pF on each bias line and gave 6.29 us at ss_cold, but in the whole
+   circuit pgood came 11.15 us after the en pin there, against 10 us. Each output amplifier takes its bias
+   through 2.5 MOhm into 1 pF, and charging the four capacitors drew 0.1 to 0.3 uA from nbias and pbias
+   for several us after enable, against the core's 2 uA branch, so start stayed high and held pgood back.
+   A lumped capacitor draws no such resistive current. biasstart now runs the whole circuit and counts
+   from the en pin, and switches short the four resistors until release. pgood then comes 5.14 us after
+   the pin at ss_cold, 7.04 at tt and 6.50 at ff_hot (signoff sim biasstart on commit 85924b4, filter
+   extracted).
+
+Stability operating point failed with the chains' bypass on
+   With the output chains' release pin on stab's own release node, which is low in the held state, the
+   operating point at tt failed (gmin and source stepping, then the transient op). The chains run
+   released, so stab ties their release pin to vdd, and reads 59.25 deg at tt and 60.11 deg at ff_hot as
+   before (signoff sim stab on commit 85924b4).
+
 Output stage distortion from a short sink
    A short sink in snoq_outamp, copied from the translinear stack, matched its source better, but its
    output conductance on the swinging gate doubled H2. The sink is a long nbias unit.

@@ -2,11 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design began (findings 1 to 8), read again against the specification (9 and
-10), and read a third time after the first circuit (11 to 20). The changes made beyond the revised plan were
-read by one more reviewer, whose failing cases are 21 to 28, and the second circuit was read again (29 to
-36). The table keeps each finding with its failing case, its severity, the fix and the test or run that
-covers it, failures too. A proposed fast gear was reviewed on its own, and its failing cases follow the
-table.
+10), and read a third time after the first circuit (11 to 20). The changes made beyond the revised plan
+were read by one more reviewer, whose failing cases are 21 to 28, and the second circuit was read again (29
+to 36). Finding 37 came from a whole-circuit run of the start. The table keeps each finding with its
+failing case, its severity, the fix and the test or run that covers it, failures too. A proposed fast gear
+was reviewed on its own, and its failing cases follow the table.
 
 "Sign-off" means the run of ``make test`` on the committed tree that the README names, in which every
 bench simulates the drawn filter extracted (capacitance only) and every other block as its schematic.
@@ -168,7 +168,7 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - stab takes every amplifier from cells/, its loops broken in the bench, the vcm follower held and
        released.
      - Sign-off row stability, with KLU and the filter extracted: 59.2 deg (tt) and 60.1 deg (ff_hot) worst
-       over 13 loops in the CI run of commit 61d23dd. No figure at ss_cold, where the operating point fails
+       over 13 loops in the CI run of commit 85924b4. No figure at ss_cold, where the operating point fails
        and the bench now stops (pending, failure notes).
    * - 21
      - pgood at ff, -40 C, 3.6 V: the weak reference grows with (vdd - Vt)^2, so the comparison trips at 94%
@@ -177,10 +177,10 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - pgood compares the wide branch's current (read from pbias) with 6/5 of the diode's (an nbias unit).
        The wide branch sinks four times the diode's current near zero and the same at the operating point,
        so the trip is a fixed point of the core's own curve, near half the settled current at any supply.
-     - Sign-off rows pgood_trip, bias_startup_ff_cold and pgood_trip_ff_cold (biasstart, schematic of
-       snoq_bias): trip 55.0% (tt), 56.7% (ss_cold), 55.2% (ff_hot), and at ff, 3.6 V, -40 C over 16
-       mismatch samples 35.6 to 57.3% with power-good at most 3.05 us after enable (CI run of commit
-       61d23dd), met.
+     - Sign-off rows pgood_trip and pgood_trip_ff_cold (bias, snoq_bias alone) and bias_startup_ff_cold
+       (biasstart, whole circuit): trip 55.0% (tt), 56.7% (ss_cold), 55.2% (ff_hot), and at ff, 3.6 V,
+       -40 C over 16 mismatch samples 35.6 to 57.3% with power-good 5.71 to 6.48 us after the en pin (CI
+       run of commit 85924b4), met.
    * - 22
      - The preset misses the settled damping by 0.35 to 1.38 uS over codes and corners, and by up to
        2.35 uS in the mismatch run.
@@ -250,7 +250,8 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - The CI run of commit e013863 on a clean clone took 1.64 CPU-hours and 12.6 minutes on 8 cores,
        against 4.75 CPU-hours and 37 minutes for commit 6e90bba. With power-good, the supply comparator,
        the balanced chains and the supply-ramp runs, the CI run of commit 61d23dd took 4.24 CPU-hours and
-       32.6 minutes, over the line again (pending, ci_cpu, failure notes).
+       32.6 minutes, and with biasstart on the whole circuit that of 85924b4 took 4.72 CPU-hours and 36.2
+       minutes, over the line again (pending, ci_cpu, failure notes).
    * - 31
      - out_lp reads 4 to 6% below out_bp and the quadrature sits late at 90.2 to 91.1 deg.
      - a third of the amplitude margin on one output
@@ -260,8 +261,8 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
        filtered bias, and a 1.5 ns rppd-MIM lag ahead of the bandpass tap takes up the lag of lp and the
        VCM ripple in the lowpass chain.
      - Sign-off rows balance (every code and corner) and quadrature_typical (tt, codes 0 and 15), filter
-       extracted. CI run of commit 61d23dd: balance -0.09 to 0.07% over every code and corner,
-       quadrature 89.72 and 90.18 deg at tt, 89.71 to 90.25 deg at the corners and 89.61 to 90.50 deg in
+       extracted. CI run of commit 85924b4: balance -0.09 to 0.07% over every code and corner,
+       quadrature 89.71 and 90.18 deg at tt, 89.71 to 90.25 deg at the corners and 89.61 to 90.40 deg in
        the mismatch run, met.
    * - 32
      - A faster zero breaks the overshoot row and a faster crossover the ripple budget.
@@ -271,16 +272,16 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - agcstep with the step at 100 us, once the start has settled, with the filter extracted: 31.0% (tt,
        code 0), 36.5 and 51.9% (ss_cold), 2.4 to 12.9% elsewhere, against 20%. The earlier figures were
        read against a start that was still moving at 60 us. A higher zero resistor rang, twice Ci read up
-       to 30.4% and lengthened osc (failure notes). On commit 61d23dd (20 ns steps, detector mean held
-       until release) 35.2 and 25.1% at tt, 52.9 and 48.2% at ss_cold, 4.8 and 2.7% at ff_hot. Pending.
+       to 30.4% and lengthened osc (failure notes). On commit 85924b4 (20 ns steps, detector mean held
+       until release) 29.9 and 23.7% at tt, 47.8 and 51.2% at ss_cold, 10.7 and 2.3% at ff_hot. Pending.
    * - 33
      - An osc run cannot stop by 70 us, and the measured periods were read after the still window.
      - a budget that cannot close
      - The run stops once the envelope of both outputs has been still over max(20 us, nine periods), so
        the eight measured periods lie inside the still window.
      - Sign-off with the filter extracted: osc stops 55 to 135 us after enable at the corners and 70 to
-       145 us in the mismatch run (commit e013863), and 45.5 to 145.5 us after the supply on commit 61d23dd,
-       where the detector's mean is held until release. Pending (osc_run_length), three attempts in the
+       145 us in the mismatch run (commit e013863), and 65 to 140 us after the supply at the corners and 75
+       to 150 us in the mismatch run on commit 85924b4, where the detector's mean is held until release. Pending (osc_run_length), three attempts in the
        failure notes.
    * - 34
      - A per-code vpreset changes nothing, and mismatch spreads the settled damping.
@@ -302,11 +303,16 @@ Findings 21 to 28 rest on the reviewer's runs of a921a1b.
      - parts with en tied to vdd start badly
      - Release waits about 12 us after both pgood and supply good, a divider of vdd against vref that
        rises at 2.55 V and falls at 2.40 V. Its output and the ready gate behind it are slewed like release.
-     - Sign-off rows release_supply, supply_good_threshold and supply_good_threshold_mismatch (biasstart on
-       a 33 mV/us ramp): release at 2.70 (ss_cold, whose supply ends there) to 3.02 V, threshold 2.545 to
-       2.547 V and 2.538 to 2.554 V over 16 samples. Row startup_ramp (osc on a 100 us ramp with en tied
-       to vdd, codes 0 and 15, filter extracted): 5.6 to 41.2 us from vdd reaching 2.7 V. CI run of
-       commit 61d23dd, met.
+     - Sign-off rows release_supply (biasstart, whole circuit on a 100 us ramp with en tied to vdd),
+       supply_good_threshold and supply_good_threshold_mismatch (bias): release at 3.01 (tt), 2.70
+       (ss_cold, whose supply ends there) and 2.90 V (ff_hot), threshold 2.545 to 2.547 V and 2.538 to
+       2.554 V over 16 samples. Row startup_ramp (osc on the same ramp, codes 0 and 15): 5.6 to 41.2 us
+       from vdd reaching 2.7 V. CI run of commit 85924b4, filter extracted, met.
+   * - 37
+     - In the chip pgood came 11.15 us after en at ss_cold.
+     - bias_startup missed
+     - Chains' bias filters bypassed until release.
+     - biasstart, whole circuit: 5.14 to 7.04 us, 5.71 to 6.48 us in 16 samples (CI, 85924b4), met.
 
 The fast gear of finding 32 was written up as a change of the amplitude loop (three times the detector's
 gain and a third of the zero resistor for about 12 us after release) and read by one reviewer with no

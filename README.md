@@ -57,7 +57,8 @@ corrected by the filter's own |lp|/|bp| at each code, and the bandpass chain a t
 behind switches that match the tree, so the outputs agree within a fraction of a percent. A 1.5 ns rppd-MIM
 lag ahead of the bandpass tap takes up the filter's lag of lp and the VCM ripple that reaches the lowpass
 chain, and centres the quadrature at typical. The output amplifiers take their bias through 2.5 MOhm and
-1 pF, which keeps the oscillation on the shared bias lines out of the two chains.
+1 pF, which keeps the oscillation on the shared bias lines out of the two chains. Both resistors are shorted
+until release, so that charging the capacitors draws no current from the bias lines while the core starts.
 
 ## Pins
 
@@ -73,7 +74,7 @@ chain, and centres the quadrature at typical. The output amplifiers take their b
 
 ## Results
 
-The figures below come from the sign-off run of `make test` in the `.ci/run` of commit 61d23dd (`signoff run
+The figures below come from the sign-off run of `make test` in the `.ci/run` of commit 85924b4 (`signoff run
 signoff/snoq.toml`), with the filter extracted and every other block as its schematic. signoff's own table
 says "on the schematic" for every row, since most blocks are schematics. Its notes list the blocks
 simulated from their netlist, and snoq_filter is not among them. tt is 3.3 V and 27 C, ss_cold is ss, 2.7 V
@@ -86,37 +87,38 @@ f0 row and the layout fault caught.
 |---|---|---|---|---|
 | fo_code0 | 304 to 336 kHz | 328.7 kHz | osc, tt, code 0 | met |
 | fo_code15 | 662 to 732 kHz | 690.3 kHz | osc, tt, code 15 | met |
-| span | at least 1.8 | 2.100 (tt), 2.109 (ss_cold), 2.079 (ff_hot) | span | met |
-| startup | at most 100 us | 15.3 to 53.9 us | osc, codes 0 and 15 | met |
+| span | at least 1.8 | 2.099 (tt), 2.109 (ss_cold), 2.079 (ff_hot) | span | met |
+| startup | at most 100 us | 17.9 to 52.7 us | osc, codes 0 and 15 | met |
 | startup_ramp (ours) | at most 100 us | 5.6 to 41.2 us from vdd reaching 2.7 V | osc on a 100 us supply ramp, en tied to vdd, codes 0 and 15 | met |
 | quadrature | 88 to 92 deg | 89.71 to 90.25 deg | osc, codes 0 and 15 | met |
-| quadrature_typical (ours) | 89.5 to 90.5 deg | 89.72 (code 0), 90.18 deg (code 15) | osc, tt | met |
-| quadrature_mismatch | 88 to 92 deg | 89.61 to 90.50 deg | osc, tt, 16 samples, codes 0 and 15 | met |
-| thd | at most 1.5% | 0.100 to 0.212% | osc, codes 0 and 15 | met |
+| quadrature_typical (ours) | 89.5 to 90.5 deg | 89.71 (code 0), 90.18 deg (code 15) | osc, tt | met |
+| quadrature_mismatch | 88 to 92 deg | 89.61 to 90.40 deg | osc, tt, 16 samples, codes 0 and 15 | met |
+| thd | at most 1.5% | 0.098 to 0.214% | osc, codes 0 and 15 | met |
 | thd_stretch | at most 0.5% | 0.117% (code 0), 0.163% (code 15) | osc, tt | met |
-| amplitude | 170 to 230 mV | 199.6 to 202.1 mV | osc, every code | met |
+| amplitude | 170 to 230 mV | 199.1 to 202.1 mV | osc, every code | met |
 | balance (ours) | -2 to 2% | -0.09 to 0.07% | osc, every code | met |
-| amplitude_mismatch (ours) | 170 to 230 mV | 195.3 to 210.8 mV | osc, tt, 16 samples, codes 0 and 15 | met |
-| settled (ours) | at most 1% | 0.16 to 0.57% | osc, every code | met |
-| settled_mismatch (ours) | at most 1% | 0.17 to 0.56% | osc, tt, 16 samples | met |
+| amplitude_mismatch (ours) | 170 to 230 mV | 196.4 to 207.8 mV | osc, tt, 16 samples, codes 0 and 15 | met |
+| settled (ours) | at most 1% | 0.23 to 0.59% | osc, every code | met |
+| settled_mismatch (ours) | at most 1% | 0.13 to 0.60% | osc, tt, 16 samples | met |
 | detector_offset (ours) | at most 3 mV sigma | 1.36 mV sigma | detector, tt, 30 samples | met |
 | supply_current | at most 500 uA | 276.5 to 336.4 uA | osc, tt, every code | met |
 | stability | at least 45 deg | 59.2 (tt), 60.1 deg (ff_hot), no figure at ss_cold | stab, 13 loops | open, the operating point fails at ss_cold |
-| agc_stability | at most 20% | 35.2 and 25.1% (tt), 52.9 and 48.2% (ss_cold), 4.8 and 2.7% (ff_hot) | agcstep, codes 0 and 15 | open |
-| bias_startup | at most 10 us | 0 to 6.29 us | biasstart | met |
-| bias_startup_ff_cold (ours) | at most 10 us | 0 to 3.05 us | biasstart, ff, 3.6 V, -40 C, 16 samples | met |
-| pgood_trip (ours) | 30 to 70% | 55.0 (tt), 56.7 (ss_cold), 55.2% (ff_hot) | biasstart | met |
-| pgood_trip_ff_cold (ours) | 30 to 70% | 35.6 to 57.3% | biasstart, ff, 3.6 V, -40 C, 16 samples | met |
-| release_supply (ours) | at least 2.5 V | 2.70 (ss_cold) to 3.02 V | biasstart, 33 mV/us ramp | met |
-| supply_good_threshold (ours) | 2.45 to 2.65 V | 2.545 to 2.547 V | biasstart | met |
-| supply_good_threshold_mismatch (ours) | 2.45 to 2.65 V | 2.538 to 2.554 V | biasstart, ff, 3.6 V, -40 C, 16 samples | met |
-| trim | at most 5% | 2.38% (tt), 0.32% (ss_cold), 1.64% (ff_hot) | drift | met |
-| drift | at most 5% | 4.16% (tt), 4.12% (ss_cold), 4.12% (ff_hot) | drift | met |
-| fo_untrimmed (stretch) | 304 to 336 kHz | 328.7 (tt), 273.8 (ss_cold), 392.1 kHz (ff_hot) | osc, code 0 | trimmed away |
+| agc_stability | at most 20% | 29.9 and 23.7% (tt), 47.8 and 51.2% (ss_cold), 10.7 and 2.3% (ff_hot) | agcstep, codes 0 and 15 | open |
+| bias_startup | at most 10 us | 7.04 (tt), 5.14 (ss_cold), 6.50 us (ff_hot) from the en pin, 0 us on the ramp | biasstart, whole circuit | met |
+| bias_startup_ramp (ours) | at most 10 us | 0 us, power-good before vdd reaches 2.7 V | biasstart, whole circuit on a 100 us supply ramp, en tied to vdd | met |
+| bias_startup_ff_cold (ours) | at most 10 us | 5.71 to 6.48 us from the en pin | biasstart, whole circuit, ff, 3.6 V, -40 C, 16 samples | met |
+| pgood_trip (ours) | 30 to 70% | 55.0 (tt), 56.7 (ss_cold), 55.2% (ff_hot) | bias (snoq_bias alone) | met |
+| pgood_trip_ff_cold (ours) | 30 to 70% | 35.6 to 57.3% | bias, ff, 3.6 V, -40 C, 16 samples | met |
+| release_supply (ours) | at least 2.5 V | 3.01 (tt), 2.70 (ss_cold, whose supply ends there), 2.90 V (ff_hot) | biasstart, whole circuit on a 100 us supply ramp | met |
+| supply_good_threshold (ours) | 2.45 to 2.65 V | 2.545 to 2.547 V | bias | met |
+| supply_good_threshold_mismatch (ours) | 2.45 to 2.65 V | 2.538 to 2.554 V | bias, ff, 3.6 V, -40 C, 16 samples | met |
+| trim | at most 5% | 2.40% (tt), 0.29% (ss_cold), 1.63% (ff_hot) | drift | met |
+| drift | at most 5% | 4.14% (tt), 4.12% (ss_cold), 4.11% (ff_hot) | drift | met |
+| fo_untrimmed (stretch) | 304 to 336 kHz | 328.7 (tt), 273.7 (ss_cold), 392.1 kHz (ff_hot) | osc, code 0 | trimmed away |
 | model_agreement | at most 3% | | | the model is not built yet |
 
-Every osc, drift and span run completes. The osc runs stop 45.5 to 145.5 us after the supply at the
-three corners, and 140 to 225 us on the 100 us supply ramp. stab gave 59.2 deg (tt) and 60.1 deg (ff_hot)
+Every osc, drift and span run completes. The osc runs stop 65 to 140 us after the supply at the three
+corners (115 to 120 us at tt), 75 to 150 us in the mismatch run and 145 to 225 us on the 100 us supply ramp. stab gave 59.2 deg (tt) and 60.1 deg (ff_hot)
 worst over 13 loops in this run. The two open locked rows and the plan's figures not yet met stand in `signoff/pending` with their
 attempts.
 
@@ -143,15 +145,18 @@ The benches' run length and step were chosen by side-by-side runs with the filte
 Outside CI, the crossings (`make crossings`) were last run on commit 6e90bba and the review benches
 (`make review`) on commit 3b789f1, both with the filter's schematic. Their figures are in the design review.
 They were not run again with the filter extracted. The review benches excess, damp, outbuf, thd and refstep
-were run once at tt on commit 9c26f72 to check the new ports, and completed.
+were run once at tt on commit 9c26f72 to check the new ports, and completed. For the chains' release pin thd
+and refstep were run at tt on commit 85924b4 and completed, and outbuf's operating point failed there as it
+does on commit b353018 (pending, review_outbuf).
 
-The last `.ci/run` on a clean clone of commit 61d23dd with an empty HOME took 1956 s (32.6 minutes) of wall
-time on this machine's 8 cores and 4.24 CPU-hours (15248 s, user and system time of all its processes, as
+The last `.ci/run` on a clean clone of commit 85924b4 with an empty HOME took 2174 s (36.2 minutes) of wall
+time on this machine's 8 cores and 4.72 CPU-hours (16993 s, user and system time of all its processes, as
 `.ci/run` prints it from the shell's `times` and as `/usr/bin/time -v` measured it), and ended with
 snoq_filter SIGNOFF PASS and snoq SIGNOFF OPEN. That is over the 3.5 CPU-hours that a 2-core machine can
 finish in 120 minutes (pending, ci_cpu). The CI run of commit e013863 took 1.64 CPU-hours and 12.6 minutes.
-Since then each simulated step costs 22% more, six osc runs on the supply ramp and a 16-sample biasstart run
-were added, and the osc runs last longer (failure notes, sign-off over its CPU budget again).
+Since then each simulated step costs 22% more, six osc runs on the supply ramp were added, the osc runs last
+longer (failure notes, sign-off over its CPU budget again), and biasstart runs the whole circuit in 22 runs
+where it ran snoq_bias alone (4.24 CPU-hours on commit 61d23dd).
 
 ## Tools and commands
 
