@@ -8,9 +8,8 @@ xrnbias nbias nquiet vss rppd w=0.5u l=50u b=95 ; 2.5 MOhm
 xcnbias nquiet vss cap_cmim w=25.8u l=25.8u ; 1 pF
 xrpbias pbias pquiet vss rppd w=0.5u l=50u b=95 ; 2.5 MOhm
 xcpbias vdd pquiet cap_cmim w=25.8u l=25.8u ; 1 pF
-* Both resistors are bypassed until release. Charging the capacitors through them drew 0.1
-* to 0.3 uA from each bias line for several us after enable, a large share of the core's
-* 2 uA, and held power-good back to 11 us at ss_cold.
+* Both resistors are bypassed until release. Charged through them, the capacitors would draw
+* a large share of the core's 2 uA from the bias lines while it starts.
 xbypassp pbias release pquiet vdd sg13_hv_pmos w=1u l=0.5u ; on while release is low
 xholdp held release vdd vdd sg13_hv_pmos w=1u l=4u ; long, release moves slowly
 xholdn held release vss vss sg13_hv_nmos w=1u l=4u

@@ -47,11 +47,12 @@ set vddv = "$&val"
 let val = v(par_vdd)/2
 set half = "$&val"
 save v(pgood1) v(x1.sense) v(x1.start) i(vmeter1) i(vsup1) v(vdd2) v(x2.supplygood)
-tran 10n 30u
+* read 10 us after release, which comes about 25 us after enable at ss_cold
+tran 10n 40u
 let ibias = -1
 let isup = 1
-meas tran ibias find i(vmeter1) at=25u
-meas tran isup find i(vsup1) at=25u
+meas tran ibias find i(vmeter1) at=35u
+meas tran isup find i(vsup1) at=35u
 if ibias < 0 or isup > 0
   echo "error: a measure of the settled current failed"
   quit 1
